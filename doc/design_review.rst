@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row is a
+fault that they showed with a concrete case, the fix taken into the plan, and the test or run
+that covers it now. Rows 10 and 11 come from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Phase margin was only measured in S1 and S3. The cascode pole does not move with load,
+       so 60° at the heavily loaded S1 and S3 becomes about 54° at S2 and 49 to 52° at S6,
+       which drives only the flash.
+     - serious
+     - The pm bench opens every loop of all six stages. S6 drives a dummy equal to one
+       flip-around stage input, and each OTA size is designed at the lightest load it drives.
+     - pm bench, row ota_pm, one margin printed for each loop
+   * - 2
+     - The common-mode loop could not be opened. The CMFB senses the OTA side of the OUT/FB
+       break, so an injection there sees about −24 dB at every frequency and no crossover.
+     - serious
+     - The stage cells bring out CMO/CMI as a port pair, and pm breaks it with the switched
+       capacitors frozen in amplification, at a DC point from a settled transient.
+     - pm bench, common-mode margins of every stage
+   * - 3
+     - The SNDR run started like a wake-up. The CMFB control node has no DC path, so 15
+       clocks of CMFB convergence and 6 of pipeline fill met only 8 lead-in clocks, and one
+       sample off by 0.1 V caps SNDR near 28 dB.
+     - serious
+     - sndr presets the CMFB capacitors and control nodes by .ic, the CMFB uses Cs close to
+       Cc, and the record starts at latency plus 6 clocks whether or not VALID is high.
+     - sndr and sndr40 benches at every corner; the wake bench proves VALID
+   * - 4
+     - Model agreement was left to chance. The ideal 13-in-64 record spans 47.7 to 51.3 dB
+       with the sine's phase, and a 0.1 ns shift of the sample instants moves it by up to
+       1.5 dB.
+     - serious
+     - The model takes its sampling instant, input network and stage transfers from block
+       runs at the corner and rebuilds the same record from the same stimulus.
+     - model bench and goal model_agreement_db, not built yet (signoff/pending)
+   * - 5
+     - Power-down leakage missed the flow's decap fill and the flip-flops, 0.6 to 2.5 µA for
+       the logic alone at ff, 70 °C.
+     - serious
+     - The flow fills with sg13g2_fill only, and pd simulates the logic as kit cells.
+       Budgets are 0.8 µA analog, 1.0 µA logic and 0.2 µA clock input.
+     - pd bench, row pd_current (synthesised netlist; the routed one once the flow exists)
+   * - 6
+     - CI took 55 to 60 minutes on 8 cores, with each long run within 8% of the default
+       time-out.
+     - serious
+     - Budgets of 900 MOSFETs and 1,200 iterations a clock, circuit faults only on short
+       benches, and minutes = 60 on long benches.
+     - CI wall time and MOSFET count in the README
+   * - 7
+     - With C3 shorted while sampling, the OTA input common mode in S1 and S2 stepped 17 mV
+       with D each cycle.
+     - minor
+     - C3 is held between VCMI (top) and VCM (bottom) while sampling, so the summing node
+       returns to VCMI for every D.
+     - residue bench, summing-node common mode printed
+   * - 8
+     - The noise budget counted only kT/C (0.46 mV). OTA noise adds about 0.17 mV.
+     - minor
+     - Budget of 0.65 mV, noiseless aim of 47 dB at tt.
+     - model's noise estimate from .noise, not built yet (signoff/pending)
+   * - 9
+     - At ss, 0 °C, 1.08 V a minimum-length transmission gate at 0.6 V has both devices near
+       threshold.
+     - serious
+     - Long, wide switches in fingers, swept for R_on before the stages were built on them.
+     - switch bench at ss, 0 °C (row input_switch_ron); residue and sndr at ss
+   * - 10
+     - The wake row could pass a converter that wakes into a dead state. With "settled" read
+       as the last code of the run, a stage-1 CMFB locked at a rail (D1 = +1, residue near
+       zero, code near 191 for an input whose code is 174) still gives every code within
+       2 LSB of the last, so ready_clocks equals the VALID count.
+     - serious
+     - The wake bench compares every code with the code that the transfer equation gives for
+       its off-centre DC input (+0.18 V, code 174), within 2 LSB, and prints a failing figure
+       if the codes never get there.
+     - wake bench, row wakeup
+   * - 11
+     - If the supplies come up with PD low, the logic is never reset, and VALID can be high
+       from the first clock or, with a counter that stops past its final count, never.
+     - serious
+     - The wake counter wraps from any state above its final count, so it always reaches it.
+       The datasheet's wake-up sequence requires PD high for a minimum time after the
+       supplies are up; there is no power-on reset.
+     - logic's reset test, not built yet (signoff/pending); datasheet, not written yet
