@@ -1,0 +1,81 @@
+# Cocado build targets
+
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC := rtl/cocado_logic.sv
+
+.PHONY: all logic logic-bench logic-gates netlist test check sndr count clean
+
+all: logic netlist
+
+# RTL for ngspice's d_cosim
+logic: build/cocado_logic.vvp
+
+build/cocado_logic.vvp: $(LOGIC) rtl/cocado_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s cocado_cosim -o $@ $^
+
+# self-checking bench and reset test, Icarus
+logic-bench: build/cocado_logic_tb.vvp
+	vvp -n $<
+
+build/cocado_logic_tb.vvp: $(LOGIC) rtl/cocado_logic_tb.sv
+	mkdir -p build
+	iverilog -g2012 -s cocado_logic_tb -o $@ $^
+
+# the same bench on the synthesised netlist. Icarus can't parse the kit's specify blocks, so they
+# are stripped and each cell's delayed inputs become its pins.
+logic-gates: build/cocado_logic_gates_tb.vvp
+	vvp -n $<
+
+build/sg13g2_stdcell_functional.v: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+	mkdir -p build
+	sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_//g' $< > $@
+
+build/cocado_logic_gates_tb.vvp: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+  build/sg13g2_stdcell_functional.v build/cocado_logic_syn.v rtl/cocado_logic_tb.sv
+	iverilog -g2012 -DGATE_LEVEL -s cocado_logic_tb -o $@ $^
+
+build/cocado_logic_syn.v: build/cocado_logic.json
+
+# kit-cell netlist for the pd bench; abc hangs under a long TMPDIR
+netlist: build/cocado_logic_cells.spice
+
+build/cocado_logic.json: $(LOGIC)
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/cocado_logic_yosys.log -p "read_slang $<; \
+	  synth -top cocado_logic -flatten; \
+	  dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; \
+	  tee -o build/cocado_logic_stat.txt stat -liberty $(LIBERTY); \
+	  write_verilog -noattr build/cocado_logic_syn.v; \
+	  write_json $@"
+
+build/cocado_logic_cells.spice: build/cocado_logic.json scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< $(CELLS_SPICE) $@
+
+test:
+	python3 -m pytest -q tests
+
+# the project's test command: unit tests, then the whole sign-off
+check: all
+	python3 -m pytest -q tests
+	signoff run signoff/cocado.toml
+
+# main job: typical SNDR of the whole converter, spectrum in doc/plots
+sndr: all
+	signoff sim signoff/cocado.toml sndr --corner tt
+	mkdir -p doc/plots
+	cp build/signoff/cocado.sim.sndr/spec/sndr/tt/sndr_spectrum.png doc/plots/sndr_spectrum_tt.png
+
+# MOSFETs of the analog part
+count:
+	python3 scripts/mosfet_count.py cocado_core cells/*.spice
+
+clean:
+	rm -f build/cocado_logic.vvp build/cocado_logic_tb.vvp build/cocado_logic.json \
+	  build/cocado_logic_gates_tb.vvp build/sg13g2_stdcell_functional.v \
+	  build/cocado_logic_syn.v build/cocado_logic_cells.spice build/cocado_logic_stat.txt \
+	  build/cocado_logic_yosys.log

@@ -1,0 +1,191 @@
+* clockgen: phase timing, PD gating and supply current with the switch loads
+Vdd vdda 0 {vdd}
+
+* CLK rises at 5 ns and every 50 ns after. PD falls while CLK is high and rises while it is low.
+Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
+Rclk clk_src clk 50
+Vpd pd_src 0 pwl(0 {vdd} 112n {vdd} 112.2n 0 340n 0 340.2n {vdd})
+Rpd pd_src pd 50
+
+Xdut clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se clkd vdda 0 clockgen
+
+* loads from the stage cells: about 270 um of NMOS and 820 um of PMOS gate (L = 0.2 um) on each
+* main phase, 80 um and 250 um on each early phase, DAC gating, nine comparators a strobe and
+* the logic clock
+XL1 p1 0 cap_cmim w=25.8u l=25.8u
+XL1b p1b 0 cap_cmim w=44.7u l=44.7u
+XL1e p1e 0 cap_cmim w=14.1u l=14.1u
+XL1eb p1eb 0 cap_cmim w=24.4u l=24.4u
+XL1d p1d 0 cap_cmim w=8.1u l=8.1u
+XL1db p1db 0 cap_cmim w=8.1u l=8.1u
+XL2 p2 0 cap_cmim w=25.8u l=25.8u
+XL2b p2b 0 cap_cmim w=44.7u l=44.7u
+XL2e p2e 0 cap_cmim w=14.1u l=14.1u
+XL2eb p2eb 0 cap_cmim w=24.4u l=24.4u
+XL2d p2d 0 cap_cmim w=8.1u l=8.1u
+XL2db p2db 0 cap_cmim w=8.1u l=8.1u
+XLso so 0 cap_cmim w=9.9u l=9.9u
+XLse se 0 cap_cmim w=9.9u l=9.9u
+XLclkd clkd 0 cap_cmim w=5.7u l=5.7u
+
+.control
+save v(clk) v(vdda) v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(p2e) v(p2eb) v(p2d) v(p2db) v(so) v(se) v(clkd) i(vdd)
+tran 50p 451n
+let half = v(vdda)[0]/2
+let low = 0.1*v(vdda)[0]
+let high = 0.9*v(vdda)[0]
+
+* one steady period, phi1 from 205 ns and phi2 from 230 ns
+meas tran p1_fall when v(p1)=$&half fall=1 td=210n
+meas tran p1b_rise when v(p1b)=$&half rise=1 td=210n
+meas tran p1e_fall when v(p1e)=$&half fall=1 td=210n
+meas tran p2e_rise when v(p2e)=$&half rise=1 td=210n
+meas tran p2eb_fall when v(p2eb)=$&half fall=1 td=210n
+meas tran p2_rise when v(p2)=$&half rise=1 td=210n
+meas tran p2b_fall when v(p2b)=$&half fall=1 td=210n
+meas tran so_rise when v(so)=$&half rise=1 td=210n
+meas tran p2d_rise when v(p2d)=$&half rise=1 td=210n
+meas tran p2_fall when v(p2)=$&half fall=1 td=240n
+meas tran p2b_rise when v(p2b)=$&half rise=1 td=240n
+meas tran p2e_fall when v(p2e)=$&half fall=1 td=240n
+meas tran p2d_fall when v(p2d)=$&half fall=1 td=240n
+meas tran p1e_rise when v(p1e)=$&half rise=1 td=240n
+meas tran p1eb_fall when v(p1eb)=$&half fall=1 td=240n
+meas tran p1_rise when v(p1)=$&half rise=1 td=240n
+meas tran p1b_fall when v(p1b)=$&half fall=1 td=240n
+meas tran se_rise when v(se)=$&half rise=1 td=240n
+meas tran p1d_rise when v(p1d)=$&half rise=1 td=240n
+meas tran p1_fall_next when v(p1)=$&half fall=1 td=260n
+meas tran p1d_fall when v(p1d)=$&half fall=1 td=260n
+
+* edges of the heaviest nets, 10 to 90 %
+meas tran p1b_edge trig v(p1b) val=$&high fall=1 td=240n targ v(p1b) val=$&low fall=1 td=240n
+meas tran p2b_edge trig v(p2b) val=$&high fall=1 td=210n targ v(p2b) val=$&low fall=1 td=210n
+
+* non-overlap: the last edge of one phase to the first edge of the next
+let end1 = p1_fall
+if p1b_rise > end1
+  let end1 = p1b_rise
+end
+let start2 = p2e_rise
+if p2eb_fall < start2
+  let start2 = p2eb_fall
+end
+if p2_rise < start2
+  let start2 = p2_rise
+end
+if p2b_fall < start2
+  let start2 = p2b_fall
+end
+let end2 = p2_fall
+if p2b_rise > end2
+  let end2 = p2b_rise
+end
+let start1 = p1e_rise
+if p1eb_fall < start1
+  let start1 = p1eb_fall
+end
+if p1_rise < start1
+  let start1 = p1_rise
+end
+if p1b_fall < start1
+  let start1 = p1b_fall
+end
+let nonoverlap12 = 1e9*(start2 - end1)
+let nonoverlap21 = 1e9*(start1 - end2)
+let nonoverlap_min_ns = nonoverlap12
+if nonoverlap21 < nonoverlap_min_ns
+  let nonoverlap_min_ns = nonoverlap21
+end
+let nonoverlap_max_ns = nonoverlap12
+if nonoverlap21 > nonoverlap_max_ns
+  let nonoverlap_max_ns = nonoverlap21
+end
+echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
+echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
+
+* early lead, DAC delay and strobe order
+let early1 = 1e9*(p1_fall - p1e_fall)
+let early2 = 1e9*(p2_fall - p2e_fall)
+let early_lead_min_ns = early1
+if early2 < early_lead_min_ns
+  let early_lead_min_ns = early2
+end
+let early_lead_max_ns = early1
+if early2 > early_lead_max_ns
+  let early_lead_max_ns = early2
+end
+echo "early_lead_min_ns = $&early_lead_min_ns"
+echo "early_lead_max_ns = $&early_lead_max_ns"
+echo "early_lead_p1_ns = $&early1"
+echo "early_lead_p2_ns = $&early2"
+echo "nonoverlap_12_ns = $&nonoverlap12"
+echo "nonoverlap_21_ns = $&nonoverlap21"
+let rise_skew1 = 1e9*(p1_rise - p1e_rise)
+let rise_skew2 = 1e9*(p2_rise - p2e_rise)
+let early_rise_skew_max_ns = abs(rise_skew1)
+if abs(rise_skew2) > early_rise_skew_max_ns
+  let early_rise_skew_max_ns = abs(rise_skew2)
+end
+echo "early_rise_skew_max_ns = $&early_rise_skew_max_ns"
+let dac1 = 1e9*(p1d_rise - p1_rise)
+let dac2 = 1e9*(p2d_rise - p2_rise)
+let dac_delay_min_ns = dac1
+if dac2 < dac_delay_min_ns
+  let dac_delay_min_ns = dac2
+end
+echo "dac_delay_min_ns = $&dac_delay_min_ns"
+let decide1 = 1e9*(p1d_rise - se_rise)
+let decide2 = 1e9*(p2d_rise - so_rise)
+let strobe_to_dac_min_ns = decide1
+if decide2 < strobe_to_dac_min_ns
+  let strobe_to_dac_min_ns = decide2
+end
+echo "strobe_to_dac_min_ns = $&strobe_to_dac_min_ns"
+let dac_fall_lag1 = 1e9*(p1d_fall - p1_fall_next)
+let dac_fall_lag2 = 1e9*(p2d_fall - p2_fall)
+echo "dac_fall_lag_ns = $&dac_fall_lag1"
+let strobe_after_phase1 = 1e9*(so_rise - p1_fall)
+let strobe_after_phase2 = 1e9*(se_rise - p2_fall)
+let strobe_after_phase_min_ns = strobe_after_phase1
+if strobe_after_phase2 < strobe_after_phase_min_ns
+  let strobe_after_phase_min_ns = strobe_after_phase2
+end
+echo "strobe_after_phase_min_ns = $&strobe_after_phase_min_ns"
+let p1b_edge_ps = 1e12*p1b_edge
+let p2b_edge_ps = 1e12*p2b_edge
+echo "p1b_edge_ps = $&p1b_edge_ps"
+echo "p2b_edge_ps = $&p2b_edge_ps"
+
+* supply current over two running periods and in PD with the clock running
+meas tran supply_run avg i(vdd) from=205n to=305n
+meas tran supply_pd avg i(vdd) from=400n to=450n
+let supply_ma = -1e3*supply_run
+let pd_supply_ua = -1e6*supply_pd
+echo "supply_ma = $&supply_ma"
+echo "pd_supply_ua = $&pd_supply_ua"
+
+* PD gating: no runt on wake, the phi2 under way finishes, everything parked in PD
+meas tran wake_p1_max max v(p1) from=112n to=150n
+meas tran first_p1_rise when v(p1)=$&half rise=1 td=112n
+meas tran first_p1_fall when v(p1)=$&half fall=1 td=112n
+meas tran last_p2_rise when v(p2)=$&half rise=1 td=320n
+meas tran last_p2_fall when v(p2)=$&half fall=1 td=320n
+let first_p1_ns = 1e9*(first_p1_fall - first_p1_rise)
+let last_p2_ns = 1e9*(last_p2_fall - last_p2_rise)
+let normal_p2_ns = 1e9*(p2_fall - p2_rise)
+echo "normal_p2_ns = $&normal_p2_ns"
+echo "first_p1_ns = $&first_p1_ns"
+echo "last_p2_ns = $&last_p2_ns"
+let parked_high = v(p1) + v(p1e) + v(p1d) + v(p2) + v(p2e) + v(p2d) + v(so) + v(se) + v(clkd)
+let parked_low = 6*v(vdda) - v(p1b) - v(p1eb) - v(p1db) - v(p2b) - v(p2eb) - v(p2db)
+meas tran pd_high_sum max parked_high from=360n to=450n
+meas tran pd_low_sum max parked_low from=360n to=450n
+let pd_stray_v = pd_high_sum
+if pd_low_sum > pd_stray_v
+  let pd_stray_v = pd_low_sum
+end
+echo "pd_stray_v = $&pd_stray_v"
+echo "wake_runt_v = $&wake_p1_max"
+.endc
+.end

@@ -1,0 +1,70 @@
+* mdac_fa: flip-around 1.5-bit stage (stages 3 to 6)
+.subckt mdac_fa INP INN OUTP OUTN FBP FBN CMO CMI REFP REFN VCM VCMI TAPP TAPN
++ PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBNC VBPC VBP PD DH DL VDDA VSS
+
+* capacitors, Cq = 12.5 fF: Cf = 4 Cq, Cs = one switched Cq plus three zeroed Cq
+XCfp1 sump bfp cap_cmim w=2.85u l=2.85u
+XCfp2 sump bfp cap_cmim w=2.85u l=2.85u
+XCfp3 sump bfp cap_cmim w=2.85u l=2.85u
+XCfp4 sump bfp cap_cmim w=2.85u l=2.85u
+XCqp sump bqp cap_cmim w=2.85u l=2.85u
+XCzp1 sump bzp cap_cmim w=2.85u l=2.85u
+XCzp2 sump bzp cap_cmim w=2.85u l=2.85u
+XCzp3 sump bzp cap_cmim w=2.85u l=2.85u
+XCfn1 sumn bfn cap_cmim w=2.85u l=2.85u
+XCfn2 sumn bfn cap_cmim w=2.85u l=2.85u
+XCfn3 sumn bfn cap_cmim w=2.85u l=2.85u
+XCfn4 sumn bfn cap_cmim w=2.85u l=2.85u
+XCqn sumn bqn cap_cmim w=2.85u l=2.85u
+XCzn1 sumn bzn cap_cmim w=2.85u l=2.85u
+XCzn2 sumn bzn cap_cmim w=2.85u l=2.85u
+XCzn3 sumn bzn cap_cmim w=2.85u l=2.85u
+
+* sampling, switch widths in proportion to each capacitor
+XSifp INP bfp PS PSB VDDA VSS tgate wn=5u wp=16u l=0.2u ngn=1 ngp=2
+XSiqp INP bqp PS PSB VDDA VSS tgate wn=1.5u wp=4u l=0.2u
+XSizp INP bzp PS PSB VDDA VSS tgate wn=4u wp=12u l=0.2u ngn=1 ngp=2
+XSifn INN bfn PS PSB VDDA VSS tgate wn=5u wp=16u l=0.2u ngn=1 ngp=2
+XSiqn INN bqn PS PSB VDDA VSS tgate wn=1.5u wp=4u l=0.2u
+XSizn INN bzn PS PSB VDDA VSS tgate wn=4u wp=12u l=0.2u ngn=1 ngp=2
+
+* summing nodes to VCMI, opened first by the early phase
+XStp sump VCMI PSE PSEB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
+XStn sumn VCMI PSE PSEB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
+
+* amplification: Cf flips to the output, the zeroed Cq are shorted P to N
+XSfp bfp FBP PA PAB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
+XSfn bfn FBN PA PAB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
+XMz bzp PA bzn VSS sg13_lv_nmos w=4u l=0.5u
+
+* DAC on the switched Cq
+* Three-device chains decode D from the comparator latches. In every chain the PAD device sits
+* next to the capacitor, so the inner nodes already sit at the reference when PAD rises.
+* D = 0 (DH differs from DL) shorts the two plates through long NMOS devices, which conduct near mid-rail.
+XMqup1 bqp PADB qu1 VDDA sg13_lv_pmos w=8u l=0.13u
+XMqup2 qu1 DHB qu2 VDDA sg13_lv_pmos w=8u l=0.13u
+XMqup3 qu2 DLB REFP VDDA sg13_lv_pmos w=8u l=0.13u
+XMqnd1 bqn PAD qd1 VSS sg13_lv_nmos w=4u l=0.13u
+XMqnd2 qd1 DH qd2 VSS sg13_lv_nmos w=4u l=0.13u
+XMqnd3 qd2 DL REFN VSS sg13_lv_nmos w=4u l=0.13u
+XMqpd1 bqp PAD qe1 VSS sg13_lv_nmos w=4u l=0.13u
+XMqpd2 qe1 DHB qe2 VSS sg13_lv_nmos w=4u l=0.13u
+XMqpd3 qe2 DLB REFN VSS sg13_lv_nmos w=4u l=0.13u
+XMqnu1 bqn PADB qv1 VDDA sg13_lv_pmos w=8u l=0.13u
+XMqnu2 qv1 DH qv2 VDDA sg13_lv_pmos w=8u l=0.13u
+XMqnu3 qv2 DL REFP VDDA sg13_lv_pmos w=8u l=0.13u
+XMqs1 bqp PAD qs1 VSS sg13_lv_nmos w=4u l=0.5u
+XMqs2 qs1 DH qs2 VSS sg13_lv_nmos w=4u l=0.5u
+XMqs3 qs2 DLB bqn VSS sg13_lv_nmos w=4u l=0.5u
+XMqs4 qs1 DHB qs4 VSS sg13_lv_nmos w=4u l=0.5u
+XMqs5 qs4 DL bqn VSS sg13_lv_nmos w=4u l=0.5u
+
+* decisions
+XCh INP INN TAPP TAPN STROBE DH DHB VDDA VSS comparator
+XCl INP INN TAPN TAPP STROBE DL DLB VDDA VSS comparator
+
+* amplifier and common-mode loop
+* The P-side capacitors drive the OTA's inverting input, so the loop through FBP is negative.
+XA sumn sump OUTP OUTN CMI VBN VBNC VBPC VDDA VSS ota size=0.5
+XF OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS cmfb
+.ends mdac_fa

@@ -13,3 +13,114 @@ than a 4 um one. The gate is now NMOS 20 um in two fingers and PMOS 60 um in eig
 L = 0.2 um, which peaks at 493 Ω near 0.73 V, where the NMOS has turned off (switch bench,
 ss). Lengths from 0.2 to 0.3 um gave about the same R_on for the same gate area, so the
 shorter one was kept for its smaller junctions.
+
+## Comparator offset dominated by the latch
+
+The first dual-pair StrongARM (tail 4/0.13 um, pairs 6/1 um, latch NMOS 3/0.2 um) gave an
+offset sigma of about 5 mV over 30 samples at tt, against 3.2 mV expected from the two pairs.
+We switched the mismatch off device group by device group (the kit's mm_ok instance flag) and
+found the latch NMOS contributing 5.2 mV and the pairs 2.9 mV. Each side of the StrongARM is
+fed by two pairs of which only one carries the signal, so the gain ahead of the latch is half
+that of a single-pair design, and the strong tail pushed the pairs into strong inversion,
+which halves it again. The tail was cut to 1/0.13 um, which keeps the pairs near weak
+inversion, and the pairs grew to 8/1.2 um. Splitting the tail later (see the kickback note)
+raised the sigma to about 4 mV, and a second split by mm_ok put 3.5 mV on the pairs and 2.0 mV
+on the rest. The latch is now NMOS 6/0.4 um and PMOS 3/0.3 um, which gives 3.84 mV sigma and
+7.6 mV worst of 30 at tt, with a decision time of 0.96 ns at tt for 5 mV beyond the offset.
+
+## Comparator hysteresis from the SR latch
+
+The offset bench first bisected with one strobe from a fresh operating point, where the SR
+latch sits balanced. With a decision of the opposite sign strobed first, the trip point moved
+by 15 mV. The StrongARM outputs drove the top device of each NAND stack, whose source node
+floats or is grounded depending on the held state, so the two outputs saw different
+capacitance during the next evaluation. The outputs now drive the bottom device of each
+stack, whose drain is held at ground through the whole reset phase. The hysteresis is now
+0.2 to 1.0 mV over the samples at every corner, and the bench bisects once after each prior
+decision and reports their mean as the offset.
+
+## Clock generator node name clash
+
+An internal node of clockgen named p1d was the port P1D, because ngspice node names are not
+case sensitive. The RC delay meant for the non-overlap was shorted to the DAC phase and the
+non-overlap came out at 0.36 ns. Internal nodes now have names that differ from every port in
+more than case.
+
+## Clock generator leakage in PD
+
+At ff, 70 °C the first clock generator drew 0.81 µA in PD, most of it leakage of the large
+drivers that hold the phases parked. The lv PMOS leaks 1.9 nA/µm at L = 0.13 µm and
+0.52 nA/µm at 0.18 µm there, while the lv NMOS leaks least at 0.13 µm (2.2 nA/µm, rising to
+15 nA/µm at 0.5 µm because of the reverse short-channel effect). The PMOS that are off in PD
+now use L = 0.2 µm, and the two largest NMOS (the P1B and P2B pull-downs) have series footers
+that the PD latches switch off. This gave 0.56 µA, and 0.59 µA once the early-phase drivers
+were sized for their real loads, still too much for a 0.8 µA analog budget.
+Gate leakage of the on devices in the final drivers and the remaining L = 0.13 µm NMOS make up
+the rest.
+
+## Comparator threshold pulled in by kickback on the ladder taps
+
+With eight comparators on T17 and T15 (stages 3 to 6) and 0.2 pF on each tap, a comparator
+tripped at 16.9 mV of input instead of 31.6 mV, the figure with ideal threshold sources (tt,
+nominal). Every strobe pulls the taps down by about 100 mV through the gates of the threshold
+pairs, while the comparator inputs, here ideal sources, stay put. With one tail for both pairs
+the lower common mode of the threshold pair steers the tail current to the input pair, and the
+threshold shrinks. Each pair now has its own tail (0.5/0.13 um each, the same total width), and
+each tap carries about 0.25 pF per comparator on it. The ladder bench now repeats this case
+and gives a trip point of 26.7 mV against 31.2 mV at tt, an error of 4.5 mV (5.0 mV at ff) that
+the 31 mV redundancy of stages 3 to 6 absorbs, next to a 3 sigma offset of about 12 mV. The
+taps now take 160 ns at tt and 185 ns at ss to settle within 1 mV after PD falls, longer than
+the two clocks planned for the ladder but inside the 15 clocks of CMFB start-up that run at
+the same time.
+
+## Whole-converter operating point fails once the logic is attached
+
+With cocado_core alone, the operating point needs ngspice's transient fallback but converges.
+With the logic attached through adc_bridge, d_cosim and dac_bridge, the first analog solution
+converges the same way, and the second one, which XSPICE runs after the bridges have passed
+their first events, fails every method down to "Transient op failed, timestep too small". The
+bridges feed nothing back into the analog part, and raising trtol (xtrtol) did not help. The
+sndr, sndr40 and wake benches therefore start with uic from their .ic presets. Every node that
+is not preset starts at zero, so the bias and the ladder taps come up during the first clocks,
+which the six skipped samples of the sndr record cover.
+
+## Residue staircase moved inside the comparator decision window
+
+The first residue staircase stepped 2 ns after each CLK fall. The strobe follows P1's fall, and
+a StrongARM with 10 mV of overdrive may take about 2 ns, so the level that S1 had sampled and
+the one its comparators saw could differ. In a tt run with stand-in clocks, the -135 mV level
+came out as D = 0. The staircase now steps 5 ns after the fall, and the next tt run, with the
+real clockgen, gave D = -1 there. The two runs differ in the clocks too, so the later run does
+not prove the cause.
+
+## Telescopic OTA gain is short of 60 dB
+
+The first OTA (input 64/0.5 um, cascodes 32/0.5 um and 64/0.5 um, loads 48/0.5 um) reached
+47 dB at tt and ss and 40 dB at ff, with the cascode gates swept for the best gain at each corner.
+The NMOS half limits it. An sg13_lv NMOS has an intrinsic gain gm/gds of only 15 to 25 at the
+0.15 to 0.3 V that each device gets in a five-high stack at 1.08 V, and lengths up to 2 um add
+little (a 64/2 um cascode gains 2 dB and loads the d1 node). Both NMOS devices would need about
+45 for 60 dB. The gain stays at about 46 dB for now, and the next step is gain boosting of
+the NMOS cascodes or a two-stage OTA.
+
+## OTA input capacitance took a third of the feedback factor
+
+With the 64/0.5 um input pair the OTA input added about 315 fF to each summing node, so the
+stage 1 feedback factor fell from 2/3 to about 0.31, and a stage 1 transient (tt) gave residues
+3.5 % small. The input pair is now 24/0.3 um (about 85 fF), which puts beta·A near 100 at tt and
+ss. The residue is still about 1 % small until the gain rises.
+
+## pm bench operating point
+
+The AC operating point of an amplifying stage failed to converge (gmin, source and transient
+stepping all failed), because its summing nodes, CMFB control node and comparator latches have no
+DC definition. The bench now holds the decisions and the control nodes through 1 GH chokes,
+shunts every node with 1e11 ohm, and holds the amplifying stage's top-plate PMOS gate at 0.3 V,
+just below threshold, so that the summing nodes sit at VCMI. The control-node hold is moved by
+secant steps until the output common mode equals the one from the settling transient.
+
+## Bias for the cascode gates
+
+Two stacked diodes for the NMOS cascode gate moved from 0.64 V (ff) to 0.87 V (ss), against a best
+value near 0.80 V at every corner. A single 0.5/2 um NMOS diode at 10 uA holds 0.80 to 0.81 V over
+tt, ss and ff. The PMOS cascode gate comes from one 2/2 um PMOS diode, 0.82 to 0.84 V below VDDA.
