@@ -22,14 +22,17 @@ specification.
      - serious
      - The pm bench opens every loop of all six stages. S6 drives a dummy equal to one
        flip-around stage input, and each OTA size is designed at the lightest load it drives.
-     - pm bench, row ota_pm, one margin printed for each loop
+     - pm bench, row ota_pm, one margin printed for each loop. The bench has not yet finished
+       a run within its time, so the row is pending (partial tt run: S1 and S2 differential
+       loops about 89°)
    * - 2
      - The common-mode loop could not be opened. The CMFB senses the OTA side of the OUT/FB
        break, so an injection there sees about −24 dB at every frequency and no crossover.
      - serious
      - The stage cells bring out CMO/CMI as a port pair, and pm breaks it with the switched
        capacitors frozen in amplification, at a DC point from a settled transient.
-     - pm bench, common-mode margins of every stage
+     - pm bench, common-mode margins of every stage (pending with the row ota_pm; partial tt
+       run: S1 common-mode loop 99.8°)
    * - 3
      - The SNDR run started like a wake-up. The CMFB control node has no DC path, so 15
        clocks of CMFB convergence and 6 of pipeline fill met only 8 lead-in clocks, and one
@@ -66,7 +69,8 @@ specification.
      - minor
      - C3 is held between VCMI (top) and VCM (bottom) while sampling, so the summing node
        returns to VCMI for every D.
-     - residue bench, summing-node common mode printed
+     - residue bench, summing-node common mode printed as sum_cm_spread_mv (1.6 mV over the
+       twelve levels at tt, 27 °C)
    * - 8
      - The noise budget counted only kT/C (0.46 mV). OTA noise adds about 0.17 mV.
      - minor
@@ -95,4 +99,5 @@ specification.
      - The wake counter wraps from any state above its final count, so it always reaches it.
        The datasheet's wake-up sequence requires PD high for a minimum time after the
        supplies are up; there is no power-on reset.
-     - logic's reset test, not built yet (signoff/pending); datasheet, not written yet
+     - logic bench (make logic-bench), which starts the wake counter from each of its 32 states
+       and requires VALID within 37 clocks; datasheet, not written yet (signoff/pending)

@@ -24,7 +24,54 @@ doc/design_review.rst, and the design failures met so far in doc/design_notes.md
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level ngspice runs of the schematic (no block is drawn yet),
+except the logic rows, which are Icarus runs. Run A is `signoff run signoff/cocado.toml` on
+commit b52c757 (2026-12-20, 8 cores, 39 minutes of wall time), which CI repeats on every
+landing. The figures of a row with several corners or temperatures are listed in that order.
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| residue (stage-1 residue error) | ≤ 0.25 % | 1.45 / 1.97 / 3.10 % (0/27/70 °C); ss 1.40 / 1.76 / 2.78 %; ff 2.86 / 3.17 / 5.71 % | tt, ss, ff | schematic | A, unmet |
+| ota_pm (least phase margin) | ≥ 55° | no figure: the pm bench times out | tt, ss, ff | schematic | A, unmet |
+| sndr_tt | ≥ 45 dB | 38.3 dB (SFDR 43.2 dB) | tt | schematic | A, unmet |
+| sndr | ≥ 43 dB | 38.3 / 32.9 / 29.0 dB | tt / ss / ff | schematic | A, unmet |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | schematic | A, met |
+| pd_current | ≤ 2 µA | 2.21 µA | ff, 70 °C | schematic, logic as kit cells | A, unmet |
+| power | ≤ 5 mW | 1.60 mW (ss 1.34, ff 1.91) | tt | schematic | A, met |
+| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV | tt | schematic, mismatch | A, met |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic, mismatch | A, met |
+| logic_failures | 0 | 0 | none (Icarus) | RTL | A, met |
+| logic_reset_unknowns | 0 | 0 | none (Icarus) | RTL | A, met |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
+| model_sndr, model agreement ≤ 1.5 dB | | not built | | | pending |
+| model_enob (stretch) | ≥ 7.3 bits | not built | | | pending |
+| sndr_40msps (stretch) | ≥ 40 dB | 35.0 dB | tt | schematic | A, unmet, gates nothing |
+| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω | ss, 0 °C | schematic | A, met |
+
+Every unmet row and every part not built yet is listed in signoff/pending with its reason. The
+main shortfall is the OTA: its open-loop gain is about 46 dB against the 60 dB of the plan, so
+the stage-1 and stage-2 residues are 2 to 3 % small, which costs SNDR at every threshold of the
+two unity-gain stages (doc/design_notes.md has the three attempts and the next step).
+
+| Budget | Value |
+|---|---|
+| MOSFETs in the analog part (`make count`) | 872 (S1, S2 134 each; S3 to S6 110 each; flash 66; clockgen 74; bias 16; ladder 4; S6 dummy 4) |
+| Logic, synthesised on sg13g2_stdcell | 118 cells, 55 flip-flops, 3,351 µm² |
+| Latency | the code of a sample taken at a CLK fall is on D after the 5th rising CLKD edge that follows |
+| VALID | high after the 32nd clock after PD falls |
+
+CPU time of each bench, one core each, from run A with eight runs sharing the machine:
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| sndr (76 clocks) | 3 | about 19 minutes |
+| sndr40 | 1 | about 23 minutes |
+| wake (55 clocks) | 3 | about 15 minutes |
+| pd (logic as kit cells) | 1 | about 14 minutes |
+| residue (15 clocks) | 9 | about 6 minutes |
+| pm | 9 | capped at 5 minutes (times out) |
+| offset | 30 | about 13 s |
+| switch, logic | 1 each | seconds |
 
 ## Running it
 

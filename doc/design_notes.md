@@ -124,3 +124,38 @@ secant steps until the output common mode equals the one from the settling trans
 Two stacked diodes for the NMOS cascode gate moved from 0.64 V (ff) to 0.87 V (ss), against a best
 value near 0.80 V at every corner. A single 0.5/2 um NMOS diode at 10 uA holds 0.80 to 0.81 V over
 tt, ss and ff. The PMOS cascode gate comes from one 2/2 um PMOS diode, 0.82 to 0.84 V below VDDA.
+
+## Whole-converter run took three times its CPU budget
+
+The first sndr and wake runs at tt took about 40 minutes of CPU for 55 clocks, against about
+16 minutes for 76 clocks in the plan. ngspice cuts trtol from 7 to 1 as soon as an XSPICE
+device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the d_cosim logic
+alone doubled the time points. cocado_core with four clocks took 107 s at reltol = 1e-4 and
+56 s at 1e-3; the same run with the logic took 215 s with trtol cut and 137 s with
+`option xtrtol=7`. The sndr, sndr40 and wake benches now set xtrtol = 7 and reltol = 1e-3, and
+the whole sndr run at tt took about 20 minutes (under load). With reltol = 1e-3 a node is solved
+to about 0.6 mV at 0.6 V, which is 0.15 LSB at the stage-1 output, so SNDR figures carry that
+much simulator error on top of the circuit's. The other benches keep reltol = 1e-4.
+
+## Stage-1 gain error sets SNDR: three attempts at the OTA gain
+
+The whole converter converts (power 1.85 mW, every code within a few LSB of a fitted sine),
+but SNDR at tt is 35.8 dB with a third harmonic at −40 dB, against 45 dB. The residue bench at
+tt gives the cause: the stage-1 residue is about 2.7 % small over its whole range and 4 % small
+at ±240 mV, which puts jumps of up to 2 LSB at every stage-1 and stage-2 threshold (the first two
+stages have unity gain, so their gain error is not divided down). Three attempts at the OTA gain,
+each with `signoff sim` on benches/ota_ac.sp at tt:
+
+1. Input pair 64/0.5 um, cascodes 32/0.5 and 64/0.5 um, loads 48/0.5 um: 47 dB, but the input
+   pair's 315 fF cut the feedback factor to 0.31, and a stage-1 transient gave residues 3.5 %
+   small.
+2. Input pair 24/0.3 um: 46.3 dB, feedback factor about 0.5, residue error 2.18 % at tt, 27 °C
+   (residue bench).
+3. Cascodes and loads at L = 1 um with twice the width: 47.6 dB; every width doubled at the
+   same current: 45.8 dB; input pair 40/0.5 um with the long cascodes: 47.5 dB.
+
+The telescopic stack in sg13_lv stays near 46 dB, because each device gets only 0.15 to 0.3 V
+and its gm/gds is 15 to 25 there, whatever the length. The residue row needs about 300 of loop
+gain, so the next step is gain boosting of the cascodes in the stage-1 and stage-2 OTA (about
+20 devices each, which fits the MOSFET budget for two stages only) or a two-stage OTA with
+Miller compensation. The rows residue, sndr_tt and sndr stay pending until then.
