@@ -27,7 +27,8 @@ doc/design_review.rst, and the design failures met so far in doc/design_notes.md
 All figures are from transistor-level ngspice runs of the schematic (no block is drawn yet),
 except the logic rows, which are Icarus runs. Run A is `signoff run signoff/cocado.toml` on
 commit b52c757 (2026-12-20, 8 cores, 39 minutes of wall time), which CI repeats on every
-landing. The figures of a row with several corners or temperatures are listed in that order.
+landing. `bash .ci/run` on a clean clone of commit c9becce (the same circuits and benches)
+gave every figure below again, unchanged, ending SIGNOFF OPEN in 2,382 s of wall time. The figures of a row with several corners or temperatures are listed in that order.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
