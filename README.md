@@ -49,6 +49,10 @@ gave every figure below again, unchanged, ending SIGNOFF OPEN in 2,382 s of wall
 | sndr_40msps (stretch) | ≥ 40 dB | 35.0 dB | tt | schematic | A, unmet, gates nothing |
 | input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω | ss, 0 °C | schematic | A, met |
 
+doc/plots/sndr_spectrum_tt.png is the spectrum of the sndr_tt record, written by `make sndr`
+(this copy from the clean-clone CI run). Its largest spur is the third harmonic, folded to
+bin 25.
+
 Every unmet row and every part not built yet is listed in signoff/pending with its reason. The
 main shortfall is the OTA: its open-loop gain is about 46 dB against the 60 dB of the plan, so
 the stage-1 and stage-2 residues are 2 to 3 % small, which costs SNDR at every threshold of the
