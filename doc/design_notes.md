@@ -159,3 +159,12 @@ and its gm/gds is 15 to 25 there, whatever the length. The residue row needs abo
 gain, so the next step is gain boosting of the cascodes in the stage-1 and stage-2 OTA (about
 20 devices each, which fits the MOSFET budget for two stages only) or a two-stage OTA with
 Miller compensation. The rows residue, sndr_tt and sndr stay pending until then.
+
+## S6 dummy load written twice
+
+The stage-7 input that loads S6 exists in two forms: cocado_core merges its three input
+switches into one and its eight Cq units into one capacitor, while the pm bench carries its own
+fa_input subcircuit with three switches and separate top-plate switches. The two present about
+the same capacitance but are not the same circuit, so the pm margins of S6 and the converter's
+S6 do not see exactly the same load. They should become one cell that both use; this is listed
+in signoff/pending.
