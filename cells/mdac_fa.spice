@@ -67,4 +67,35 @@ XCl INP INN TAPN TAPP STROBE DL DLB VDDA VSS comparator
 * The P-side capacitors drive the OTA's inverting input, so the loop through FBP is negative.
 XA sumn sump OUTP OUTN CMI VBN VBNC VBPC VDDA VSS ota size=0.5
 XF OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS cmfb
+* estimated wire loads, Metal2 at 0.1 fF/um (area and fringe to substrate plus one neighbour at
+* minimum spacing, from the kit's Magic extraction rules), for a stage about 100 x 90 um
+* summing nodes, 25 um from the top plates to the OTA inputs
+Cwsp sump VSS 2.5f
+Cwsn sumn VSS 2.5f
+* OTA outputs, 60 um to the feedback switches, the CMFB and the output pins
+Cwop OUTP VSS 6f
+Cwon OUTN VSS 6f
+* stage inputs, 90 um from the input pins along the sampling switches to both comparators
+Cwip INP VSS 9f
+Cwin INN VSS 9f
+* phase lines, 100 um across the switch rows, early and DAC phases 60 um, strobe 30 um
+Cwps PS VSS 10f
+Cwpsb PSB VSS 10f
+Cwpse PSE VSS 6f
+Cwpseb PSEB VSS 6f
+Cwpa PA VSS 10f
+Cwpab PAB VSS 10f
+Cwpad PAD VSS 6f
+Cwpadb PADB VSS 6f
+Cwst STROBE VSS 3f
+* reference and common-mode lines, 80 um along the DAC and reset switches, taps 30 um
+Cwrp REFP VSS 8f
+Cwrn REFN VSS 8f
+Cwtp TAPP VSS 3f
+Cwtn TAPN VSS 3f
+Cwvcm VCM VSS 8f
+Cwvcmi VCMI VSS 8f
+* decisions, 300 um to the logic
+Cwdh DH VSS 30f
+Cwdl DL VSS 30f
 .ends mdac_fa
