@@ -1,31 +1,139 @@
-* bias: OTA bias voltages mirrored from the 10 uA IBIAS
-.subckt bias IBIAS PD VBN VBNC VBPC VBP VDDA VSS
+* bias: OTA and booster bias lines, VCMI and the booster set points, from the 10 uA IBIAS
+.subckt bias IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS
+
+* Current sources are built from 5 uA units, NMOS 2/4 um and PMOS 4/2 um, the same units as the
+* booster tails and loads. L = 4 um keeps the NMOS copies within about 5 % of the master
+* although their drains sit 0.1 to 0.7 V apart.
+* In PD every NMOS gate line is grounded and every PMOS gate line lifted to VDDA, and each
+* branch has a second device in series that PD turns off, because a single off lv NMOS leaks
+* about 15 nA at ff, 70 C. The PD switches and pull-ups are minimum devices (1/0.13 um) unless
+* noted: they carry at most one branch current.
 
 * power-down control
 XMpdn pdb PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpdp pdb PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
-* tail reference, 10 uA into a 1/25 copy of the stage 1-2 tail
-* In power-down the bench current is dumped to VSS, so the pin never floats.
-XMin IBIAS pdb VBN VSS sg13_lv_nmos w=4u l=0.13u
+* NMOS master, 10 uA, also the booster_p tail and load line VBBN
+* In PD the bench current is dumped to VSS, so the pin never floats.
+* 4 um switch for a small drop at 10 uA
+XMin IBIAS pdb VBBN VSS sg13_lv_nmos w=4u l=0.13u
 XMdump IBIAS PD VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMn0 VBN VBN VSS VSS sg13_lv_nmos w=2.56u l=0.5u
-XMoffn0 VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* two units
+XMn0 VBBN VBBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+XMoffn0 VBBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* load replica at the OTA density, 15.6 uA
-XMn1 VBP VBN VSS VSS sg13_lv_nmos w=4u l=0.5u
-XMp1c VBP VBPC p1 VDDA sg13_lv_pmos w=8u l=0.5u
-XMp1 p1 VBP VDDA VDDA sg13_lv_pmos w=6u l=0.5u
-XMoffp1 VBP pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* PMOS master, 10 uA, also the booster_n tail and load line VBBP
+* two units each
+XMs1 s1 VBBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+XMsw1 VBBP pdb s1 VSS sg13_lv_nmos w=1u l=0.13u
+XMp0 VBBP VBBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
+XMoffp0 VBBP pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* PMOS cascode gate, one long diode at 10 uA
-XMn2 VBPC VBN VSS VSS sg13_lv_nmos w=2.56u l=0.5u
-XMp2 VBPC VBPC VDDA VDDA sg13_lv_pmos w=2u l=2u
-XMoffp2 VBPC pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* VCMI replica: a diode copy of two input fingers on the tail's V_DS
+* six units, 30 uA: twice one finger's current, for an output impedance near 7 kohm
+XMpa a1 VBBP VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6
+* 2 um switch for 30 uA
+XMswa VCMI PD a1 VDDA sg13_lv_pmos w=2u l=0.13u
+* two 3/0.3 um fingers of the input device, 15 uA each
+XMic VCMI VCMI xa VSS sg13_lv_nmos w=6u l=0.3u ng=2
+* 4.1 kohm carries 30 + 5 uA, so the replica tail node sits near 0.14 V. The real tail node
+* ends about 15 mV lower, because the diode has more V_DS than the input pair.
+XRt xa VSS VSS rppd w=1u l=15.5u
+* 1 pF against the kicks of twelve summing-node switches every clock
+XCcmi VCMI VSS cap_cmim w=25.8u l=25.8u
 
-* NMOS cascode gate, 10 uA into a long diode
-* A 0.5/2 um diode holds 0.80 to 0.81 V over tt, ss and ff, close to the best gain at each.
-XMp3 VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u
-XMn3 VBNC VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u
-XMoffn3 VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* VSETN, booster_n set point
+* one unit, 5 uA
+XMpn b1 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMswn VSETN PD b1 VDDA sg13_lv_pmos w=1u l=0.13u
+* 33 kohm above the replica tail node puts the NMOS cascode sources about 0.16 V above the tail
+XRn VSETN xa VSS rppd w=1u l=125u
+* 0.3 pF against coupling between the six boosters on the line
+XCsetn VSETN VSS cap_cmim w=14u l=14u
+
+* VBN, tail gate line: a tail finger held at the replica tail's V_DS by an input finger on VCMI
+* three units, 15 uA: one finger's current
+XMpb c1 VBBP VDDA VDDA sg13_lv_pmos w=12u l=2u ng=3
+XMswb VBN PD c1 VDDA sg13_lv_pmos w=1u l=0.13u
+* one 3/0.3 um input finger and one 8/0.5 um tail finger
+XMs VBN VCMI xb VSS sg13_lv_nmos w=3u l=0.3u
+XMtc xb VBN VSS VSS sg13_lv_nmos w=8u l=0.5u
+XMoffb VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* VSETP, booster_p set point
+* 40 kohm at 5 uA puts the PMOS cascode sources about 0.19 V below VDDA. The switch above the
+* resistor lets VSETP fall to VSS in PD, which turns off the set-point device in booster_p.
+* 4/0.18 um: a drop of a few mV, and little leakage in PD
+XMswp0 r5 PD VDDA VDDA sg13_lv_pmos w=4u l=0.18u
+XRp r5 VSETP VSS rppd w=1u l=152u
+XMswp VSETP pdb d5 VSS sg13_lv_nmos w=1u l=0.13u
+* one unit
+XMs5 d5 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
+XMoffsp VSETP PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCsetp VSETP VDDA cap_cmim w=14u l=14u
+
+* VBBNC, booster_n cascode gates
+* one unit into a copy of the booster's 2/0.3 um cascode on 36 kohm: the fold nodes sit at
+* 0.18 V and the gate follows the cascode's V_GS over the corners
+XMpc e1 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMswc VBBNC PD e1 VDDA sg13_lv_pmos w=1u l=0.13u
+XMkc VBBNC VBBNC yc VSS sg13_lv_nmos w=2u l=0.3u
+XRc yc VSS VSS rppd w=1u l=138u
+
+* VBBPC, booster_p cascode gates, the same below VDDA
+XRd VDDA yd VSS rppd w=1u l=138u
+XMkd VBBPC VBBPC yd VDDA sg13_lv_pmos w=2u l=0.3u
+XMswd VBBPC pdb d7 VSS sg13_lv_nmos w=1u l=0.13u
+XMsd d7 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
+
+* VBP, CMFB reference: one 6/0.5 um load finger under two 3/0.5 um PMOS cascode fingers on
+* VBPC, at 15 uA, so that CMI sits where the loads carry their share at 0.2 V of V_SD
+XMld8 p8 VBP VDDA VDDA sg13_lv_pmos w=6u l=0.5u
+XMcp8 VBP VBPC p8 VDDA sg13_lv_pmos w=6u l=0.5u ng=2
+XMsw8 VBP pdb d8 VSS sg13_lv_nmos w=1u l=0.13u
+* three units
+XMs8 d8 VBBN VSS VSS sg13_lv_nmos w=6u l=4u ng=3
+XMoffp8 VBP pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* VBPC, PMOS cascode gates of the unboosted stages
+* two 3/0.5 um cascode fingers at 15 uA under 13.3 kohm: the cascode sources sit 0.2 V below VDDA
+XR9 VDDA y9 VSS rppd w=1u l=51u
+XMcp9 VBPC VBPC y9 VDDA sg13_lv_pmos w=6u l=0.5u ng=2
+XMsw9 VBPC pdb d9 VSS sg13_lv_nmos w=1u l=0.13u
+* three units
+XMs9 d9 VBBN VSS VSS sg13_lv_nmos w=6u l=4u ng=3
+
+* VBBNS, booster_n sink line
+* one unit into one 1/0.25 um sink finger, its drain held at the fold level by a cascode copy
+* on VBBNC, so that the sinks copy its current at the same V_DS
+XMpns e11 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMswns VBBNS PD e11 VDDA sg13_lv_pmos w=1u l=0.13u
+XMkns VBBNS VBBNC dn VSS sg13_lv_nmos w=2u l=0.3u
+XMnsd dn VBBNS VSS VSS sg13_lv_nmos w=1u l=0.25u
+XMoffns VBBNS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* VBBPS, booster_p sink line, the same for the PMOS sinks
+XMpsd dd VBBPS VDDA VDDA sg13_lv_pmos w=1u l=0.25u
+XMksd VBBPS VBBPC dd VDDA sg13_lv_pmos w=2u l=0.3u
+XMswsd VBBPS pdb d10 VSS sg13_lv_nmos w=1u l=0.13u
+* one unit
+XMssd d10 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
+XMoffps VBBPS pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire loads, Metal2 at 0.1 fF/um
+* lines to all six stages: 600 um
+CwVBN VBN VSS 60f
+CwVCMI VCMI VSS 60f
+CwVBP VBP VSS 60f
+CwVSETN VSETN VSS 60f
+CwVBBP VBBP VSS 60f
+CwVBBNS VBBNS VSS 60f
+CwVBBNC VBBNC VSS 60f
+* lines to stages 3 to 6: 400 um
+CwVBPC VBPC VSS 40f
+* lines to stages 1 and 2: 250 um
+CwVSETP VSETP VSS 25f
+CwVBBN VBBN VSS 25f
+CwVBBPS VBBPS VSS 25f
+CwVBBPC VBBPC VSS 25f
 .ends bias

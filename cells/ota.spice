@@ -1,14 +1,46 @@
-* ota: fully differential telescopic cascode, NMOS input
-* OUTP - OUTN follows INP - INN, CMI drives the PMOS load gates. size=1 is the stage 1-2 OTA
-* (250 uA), size=0.5 the stage 3-6 one (125 uA) at the same current densities.
-.subckt ota INP INN OUTP OUTN CMI VBN VBNC VBPC VDDA VSS size=1
-XMtail tail VBN VSS VSS sg13_lv_nmos w={55u*size} l=0.5u ng={8*size}
-XMinp d1 INP tail VSS sg13_lv_nmos w={24u*size} l=0.3u ng={4*size}
-XMinn d2 INN tail VSS sg13_lv_nmos w={24u*size} l=0.3u ng={4*size}
-XMcn1 OUTN VBNC d1 VSS sg13_lv_nmos w={32u*size} l=0.5u ng={4*size}
-XMcn2 OUTP VBNC d2 VSS sg13_lv_nmos w={32u*size} l=0.5u ng={4*size}
-XMcp1 OUTN VBPC p1 VDDA sg13_lv_pmos w={64u*size} l=0.5u ng={8*size}
-XMcp2 OUTP VBPC p2 VDDA sg13_lv_pmos w={64u*size} l=0.5u ng={8*size}
-XMld1 p1 CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={6*size}
-XMld2 p2 CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={6*size}
+* ota: gain-boosted telescopic cascode, NMOS input
+.subckt ota INP INN OUTP OUTN CMI VBN NGP NGN NSP NSN PGP PGN PSP PSN VDDA VSS size=1
+
+* Every device is built from fingers that carry 15 uA (7.5 uA in the PMOS cascode), so that the
+* one- and two-finger copies in bias set its current and levels at the same density.
+
+* tail, 240 uA at size=1
+* 16 fingers of 8 um: wide enough to sit near saturation at the 0.12 V that the VCMI replica gives it
+XMtail tail VBN VSS VSS sg13_lv_nmos w={128u*size} l=0.5u ng={16*size}
+
+* input pair
+* 8 fingers of 3 um a side: weak inversion, with about 85 fF of input load so that beta stays near 0.5
+XMinp NSN INP tail VSS sg13_lv_nmos w={24u*size} l=0.3u ng={8*size}
+XMinn NSP INN tail VSS sg13_lv_nmos w={24u*size} l=0.3u ng={8*size}
+
+* NMOS cascodes, gates from booster_n
+* 8 fingers of 4 um: wide enough that booster_n holds the gate near 0.75 V at ss, narrow enough
+* that its gate load leaves booster_n above the stage's closed-loop bandwidth
+XMcn1 OUTN NGN NSN VSS sg13_lv_nmos w={32u*size} l=0.5u ng={8*size}
+XMcn2 OUTP NGP NSP VSS sg13_lv_nmos w={32u*size} l=0.5u ng={8*size}
+
+* PMOS cascodes, gates from booster_p or VBPC
+* 16 fingers of 3 um: as narrow as the headroom at 0.725 V out allows, since its gate load sets
+* the unity-gain frequency of booster_p
+XMcp1 OUTN PGN PSN VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={16*size}
+XMcp2 OUTP PGP PSP VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={16*size}
+
+* PMOS loads, gates from the CMFB
+* 8 fingers of 6 um: a one-finger copy makes the CMFB reference VBP
+XMld1 PSN CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={8*size}
+XMld2 PSP CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={8*size}
+
+* estimated wire loads
+* outputs: 150 um of Metal2 to C2/C3, the CMFB and the next stage, at 0.1 fF/um
+Cwop OUTP VSS 15f
+Cwon OUTN VSS 15f
+* cascode gate and source lines to the boosters beside the OTA: 40 um of Metal2 each
+Cwngp NGP VSS 4f
+Cwngn NGN VSS 4f
+Cwnsp NSP VSS 4f
+Cwnsn NSN VSS 4f
+Cwpgp PGP VSS 4f
+Cwpgn PGN VSS 4f
+Cwpsp PSP VSS 4f
+Cwpsn PSN VSS 4f
 .ends ota

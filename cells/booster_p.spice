@@ -1,0 +1,37 @@
+* booster_p: folded-cascode gain booster for the PMOS cascodes, NMOS differential-difference input
+.subckt booster_p SP SN GP GN VSET VBN VBP VBPC VDDA VSS
+
+* Units are the 5 uA of the bias lines. The set-point device dumps its share of the tail to
+* VDDA, as in booster_n. Its drain cannot go into a PMOS diode here: the sensed node is only
+* 0.2 V below VDDA, and under a diode the device would sit in triode and barely steer.
+
+* input stage, 35 uA
+* seven 2/4 um units of VBN
+XMtail tail VBN VSS VSS sg13_lv_nmos w=14u l=4u ng=7
+* three units a side, 15 uA, for a unity-gain frequency above the stage's closed-loop bandwidth
+XMinp fp SP tail VSS sg13_lv_nmos w=10.8u l=0.3u ng=3
+XMinn fn SN tail VSS sg13_lv_nmos w=10.8u l=0.3u ng=3
+* one unit at the pair's density
+XMset VDDA VSET tail VSS sg13_lv_nmos w=3.6u l=0.3u
+
+* folding sinks, 20 uA each
+* four 1/0.25 um units of VBP: short, for a small fold node
+XMsp fp VBP VDDA VDDA sg13_lv_pmos w=4u l=0.25u ng=4
+XMsn fn VBP VDDA VDDA sg13_lv_pmos w=4u l=0.25u ng=4
+
+* cascodes, 5 uA each
+* VBPC copies this device at 5 uA to put the fold nodes 0.18 V below VDDA
+XMkp GP VBPC fp VDDA sg13_lv_pmos w=2u l=0.3u
+XMkn GN VBPC fn VDDA sg13_lv_pmos w=2u l=0.3u
+
+* loads, 5 uA each
+* one 2/4 um unit of VBN; long for the output resistance that sets the gain
+XMlp GP VBN VSS VSS sg13_lv_nmos w=2u l=4u
+XMln GN VBN VSS VSS sg13_lv_nmos w=2u l=4u
+
+* estimated wire loads: 20 um of Metal2 from each pin to the OTA beside it, at 0.1 fF/um
+Cwsp SP VSS 2f
+Cwsn SN VSS 2f
+Cwgp GP VSS 2f
+Cwgn GN VSS 2f
+.ends booster_p
