@@ -14,8 +14,8 @@ Vinn inn_src 0 0.6
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 
-Xbias ibias pd vbn vbnc vbpc vbp vdda 0 bias
-Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vcmi vdda 0 ladder
+Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
+Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
 * phases, clocked for the settling run and held as DC levels for the AC runs
 * phi1 while CLK is high (0 to 25 ns), phi2 while it is low, 1 ns non-overlap, early phases 0.5 ns
@@ -36,14 +36,17 @@ Vp2db p2db 0 dc {vdd} pulse({vdd} 0 28n {edge} {edge} {21.5n-edge} {period})
 Vso so 0 dc 0 pulse(0 {vdd} 24.5n {edge} {edge} {25n-edge} {period})
 Vse se 0 dc 0 pulse(0 {vdd} 49.5n {edge} {edge} {25n-edge} {period})
 
-Xs1 inp inn o1p o1n o1p o1n cm1 cm1 refp refn refp refn vcm vcmi t20 t12
-+ p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh1 dl1 vdda 0 mdac_ug
-Xs2 o1p o1n o2p o2n o2p o2n cm2 cm2 refp refn vcm vcm vcm vcmi t18 t14
-+ p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh2 dl2 vdda 0 mdac_ug
+Xs1 inp inn o1p o1n o1p o1n cm1 cm1 gn1p gn1n gn1p gn1n gp1p gp1n gp1p gp1n
++ refp refn refp refn vcm vcmi t20 t12 p1 p1b p1e p1eb p2 p2b p2d p2db so
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh1 dl1 vdda 0 mdac_ug
+Xs2 o1p o1n o2p o2n o2p o2n cm2 cm2 gn2p gn2n gn2p gn2n gp2p gp2n gp2p gp2n
++ refp refn vcm vcm vcm vcmi t18 t14 p2 p2b p2e p2eb p1 p1b p1d p1db se
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh2 dl2 vdda 0 mdac_ug
 
-* Bias nodes start in their power-down state, and every CMFB capacitor starts discharged with
-* both plates at 0 V, which turns the OTA loads fully on.
-.ic v(vbn)=0 v(vbnc)=0 v(vbp)={vdd} v(vbpc)={vdd}
+* Bias and booster nodes start in their power-down state, and every CMFB capacitor starts
+* discharged with both plates at 0 V, which turns the OTA loads fully on.
+.ic v(vbn)=0 v(vbp)={vdd} v(vbpc)={vdd} v(vcmi)=0 v(vsetn)=0 v(vsetp)=0 v(vbbp)={vdd} v(vbbn)=0
+.ic v(gn1p)=0 v(gn1n)=0 v(gp1p)={vdd} v(gp1n)={vdd} v(gn2p)=0 v(gn2n)=0 v(gp2p)={vdd} v(gp2n)={vdd}
 .ic v(cm1)=0 v(o1p)=0 v(o1n)=0 v(xs1.xf.tp)=0 v(xs1.xf.bp)=0 v(xs1.xf.tn)=0 v(xs1.xf.bn)=0
 .ic v(cm2)=0 v(o2p)=0 v(o2n)=0 v(xs2.xf.tp)=0 v(xs2.xf.bp)=0 v(xs2.xf.tn)=0 v(xs2.xf.bn)=0
 .ic v(xs1.sump)=0.6 v(xs1.sumn)=0.6 v(xs2.sump)=0.6 v(xs2.sumn)=0.6

@@ -7,7 +7,7 @@ Rrefn refn_src refn 10
 Vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 Rpd pd_src pd 50
 
-Xdut refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vcmi vdda 0 ladder
+Xdut refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
 * kickback: a second ladder with the eight comparators of stages 3 to 6 on T17 and T15
 * Xk1 is bisected against Xideal, which sees ideal threshold sources; the others hold 120 mV.
@@ -17,7 +17,7 @@ Vkrefn krefn_src 0 0.35
 Rkrefp krefp_src krefp 10
 Rkrefn krefn_src krefn 10
 Vkpd kpd 0 0
-Xkick krefp krefn kpd k12 k14 k15 k16 k17 k18 k20 kvcm kvcmi vddk 0 ladder
+Xkick krefp krefn kpd k12 k14 k15 k16 k17 k18 k20 kvcm vddk 0 ladder
 Vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
 Rstrobe strobe_src strobe 50
 Vhigh high 0 0.66
@@ -39,7 +39,7 @@ Vthn thn 0 0.584375
 Xideal idealp idealn thp thn strobe iq iqb vddk 0 comparator
 
 .control
-save v(kq1) v(kqb1) v(iq) v(iqb) v(refp) v(refn) v(t12) v(t14) v(t15) v(t16) v(t17) v(t18) v(t20) v(vcm) v(vcmi) i(vrefp) i(vrefn) i(vdd)
+save v(kq1) v(kqb1) v(iq) v(iqb) v(refp) v(refn) v(t12) v(t14) v(t15) v(t16) v(t17) v(t18) v(t20) v(vcm) i(vrefp) i(vrefn) i(vdd)
 
 * PD leakage, every source
 op
@@ -76,21 +76,14 @@ let threshold_s3_mv = 1e3*(v(t17)[last] - v(t15)[last])
 echo "threshold_s1_mv = $&threshold_s1_mv"
 echo "threshold_s3_mv = $&threshold_s3_mv"
 let vcm_mv = 1e3*v(vcm)[last]
-let vcmi_mv = 1e3*v(vcmi)[last]
 echo "vcm_mv = $&vcm_mv"
-echo "vcmi_mv = $&vcmi_mv"
 
-* wake-up: the last time VCM, VCMI or T12 is more than 1 mV from its settled value
+* wake-up: the last time VCM or T12 is more than 1 mV from its settled value
 let vcm_off = abs(v(vcm) - v(vcm)[last])
-let vcmi_off = abs(v(vcmi) - v(vcmi)[last])
 let t12_off = abs(v(t12) - v(t12)[last])
 meas tran wake_vcm when vcm_off=1m fall=last
-meas tran wake_vcmi when vcmi_off=1m fall=last
 meas tran wake_t12 when t12_off=1m fall=last
 let wake_ns = 1e9*wake_vcm - 10
-if 1e9*wake_vcmi - 10 > wake_ns
-  let wake_ns = 1e9*wake_vcmi - 10
-end
 if 1e9*wake_t12 - 10 > wake_ns
   let wake_ns = 1e9*wake_t12 - 10
 end

@@ -28,7 +28,8 @@ Rpd pd_src pd 50
 
 Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 cocado
 
-* CMFB discharged: capacitors and control nodes at zero
+* CMFB discharged: capacitors and control nodes at zero. The run starts with uic, so every
+* other node (bias lines, VCMI, booster and cascode nodes) starts at 0 V too.
 .ic v(xadc.xcore.cm1)=0 v(xadc.xcore.xs1.xf.tp)=0 v(xadc.xcore.xs1.xf.tn)=0
 + v(xadc.xcore.xs1.xf.bp)=0 v(xadc.xcore.xs1.xf.bn)=0 v(xadc.xcore.o1p)=0 v(xadc.xcore.o1n)=0
 .ic v(xadc.xcore.cm2)=0 v(xadc.xcore.xs2.xf.tp)=0 v(xadc.xcore.xs2.xf.tn)=0
@@ -49,9 +50,9 @@ save v(clk) v(pd) v(inp) v(inn) v(refp) v(refn)
 let tstop = 55.2*period
 * The run starts from the preset nodes (uic), because the operating point that follows the
 * first event pass of the XSPICE bridges fails to converge.
-* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, and reltol = 1e-3 halves
-* the time points again, so the whole-converter run stays near 20 minutes of one core
-option reltol=1e-3 xtrtol=7
+* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
+* time points again, and KLU factors the matrix in a third of the default solver's time
+option reltol=1e-3 xtrtol=7 klu
 tran 1n $&tstop uic
 
 linearize v(clk) v(pd) v(valid) v(inp) v(inn) v(refp) v(refn)

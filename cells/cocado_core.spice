@@ -4,26 +4,32 @@
 
 * clocks, bias, references
 Xclk CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE CLKD VDDA VSS clockgen
-Xbias IBIAS PD VBN VBNC VBPC VBP VDDA VSS bias
-Xladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VCMI VDDA VSS ladder
+Xbias IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS bias
+Xladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS ladder
 
 * stage 1, unity gain, whole C1 on the reference
-Xs1 INP INN O1P O1N O1P O1N CM1 CM1 REFP REFN REFP REFN VCM VCMI T20 T12
-+ P1 P1B P1E P1EB P2 P2B P2D P2DB SO VBN VBNC VBPC VBP PD DH1 DL1 VDDA VSS mdac_ug
+Xs1 INP INN O1P O1N O1P O1N CM1 CM1 GN1P GN1N GN1P GN1N GP1P GP1N GP1P GP1N
++ REFP REFN REFP REFN VCM VCMI T20 T12 P1 P1B P1E P1EB P2 P2B P2D P2DB SO
++ VBN VBP VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC PD DH1 DL1 VDDA VSS mdac_ug
 
 * stage 2, unity gain, C1b on VCM for Vref/4
-Xs2 O1P O1N O2P O2N O2P O2N CM2 CM2 REFP REFN VCM VCM VCM VCMI T18 T14
-+ P2 P2B P2E P2EB P1 P1B P1D P1DB SE VBN VBNC VBPC VBP PD DH2 DL2 VDDA VSS mdac_ug
+Xs2 O1P O1N O2P O2N O2P O2N CM2 CM2 GN2P GN2N GN2P GN2N GP2P GP2N GP2P GP2N
++ REFP REFN VCM VCM VCM VCMI T18 T14 P2 P2B P2E P2EB P1 P1B P1D P1DB SE
++ VBN VBP VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC PD DH2 DL2 VDDA VSS mdac_ug
 
 * stages 3 to 6, flip-around
-Xs3 O2P O2N O3P O3N O3P O3N CM3 CM3 REFP REFN VCM VCMI T17 T15
-+ P1 P1B P1E P1EB P2 P2B P2D P2DB SO VBN VBNC VBPC VBP PD DH3 DL3 VDDA VSS mdac_fa
-Xs4 O3P O3N O4P O4N O4P O4N CM4 CM4 REFP REFN VCM VCMI T17 T15
-+ P2 P2B P2E P2EB P1 P1B P1D P1DB SE VBN VBNC VBPC VBP PD DH4 DL4 VDDA VSS mdac_fa
-Xs5 O4P O4N O5P O5N O5P O5N CM5 CM5 REFP REFN VCM VCMI T17 T15
-+ P1 P1B P1E P1EB P2 P2B P2D P2DB SO VBN VBNC VBPC VBP PD DH5 DL5 VDDA VSS mdac_fa
-Xs6 O5P O5N O6P O6N O6P O6N CM6 CM6 REFP REFN VCM VCMI T17 T15
-+ P2 P2B P2E P2EB P1 P1B P1D P1DB SE VBN VBNC VBPC VBP PD DH6 DL6 VDDA VSS mdac_fa
+Xs3 O2P O2N O3P O3N O3P O3N CM3 CM3 GN3P GN3N GN3P GN3N
++ REFP REFN VCM VCMI T17 T15 P1 P1B P1E P1EB P2 P2B P2D P2DB SO
++ VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH3 DL3 VDDA VSS mdac_fa
+Xs4 O3P O3N O4P O4N O4P O4N CM4 CM4 GN4P GN4N GN4P GN4N
++ REFP REFN VCM VCMI T17 T15 P2 P2B P2E P2EB P1 P1B P1D P1DB SE
++ VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH4 DL4 VDDA VSS mdac_fa
+Xs5 O4P O4N O5P O5N O5P O5N CM5 CM5 GN5P GN5N GN5P GN5N
++ REFP REFN VCM VCMI T17 T15 P1 P1B P1E P1EB P2 P2B P2D P2DB SO
++ VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH5 DL5 VDDA VSS mdac_fa
+Xs6 O5P O5N O6P O6N O6P O6N CM6 CM6 GN6P GN6N GN6P GN6N
++ REFP REFN VCM VCMI T17 T15 P2 P2B P2E P2EB P1 P1B P1D P1DB SE
++ VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH6 DL6 VDDA VSS mdac_fa
 
 * flash on S6's residue, strobed at the end of phi1
 Xf0 O6P O6N T14 T18 SO F0 F0B VDDA VSS comparator

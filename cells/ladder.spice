@@ -1,5 +1,5 @@
 * ladder: reference ladder, 32 equal segments between REFP and REFN
-.subckt ladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VCMI VDDA VSS
+.subckt ladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS
 
 * PD switches at both ends, so no current flows in PD
 XMtop REFP PD n32 VDDA sg13_lv_pmos w=80u l=0.13u ng=10
@@ -42,16 +42,13 @@ XR30 n29 n30 VSS rppd w=2u l=2.8u
 XR31 n30 n31 VSS rppd w=2u l=2.8u
 XR32 n31 n32 VSS rppd w=2u l=2.25u
 
-* common-mode outputs, each a short link to its tap
-* VCMI is the OTA input common mode and can move to another tap by changing its link.
+* common-mode output, a short link to the centre tap
 XRvcm T16 VCM VSS rsil w=2u l=1u
-XRvcmi T18 VCMI VSS rsil w=2u l=1u
 
-* decoupling, 1 pF on the common modes, which the switched capacitors load every clock
+* decoupling, 1 pF on the common mode, which the switched capacitors load every clock
 * Every strobe pulls charge from the taps through the comparator gates, so each tap gets about
 * 0.25 pF per comparator on it (eight on T15 and T17, four on T14, T16 and T18, two on T12 and T20).
 XCvcm VCM VSS cap_cmim w=25.8u l=25.8u
-XCvcmi VCMI VSS cap_cmim w=25.8u l=25.8u
 XC12 T12 VSS cap_cmim w=18.2u l=18.2u
 XC14 T14 VSS cap_cmim w=25.8u l=25.8u
 XC15 T15 VSS cap_cmim w=36.4u l=36.4u

@@ -1,6 +1,7 @@
 * mdac_fa: flip-around 1.5-bit stage (stages 3 to 6)
-.subckt mdac_fa INP INN OUTP OUTN FBP FBN CMO CMI REFP REFN VCM VCMI TAPP TAPN
-+ PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBNC VBPC VBP PD DH DL VDDA VSS
+.subckt mdac_fa INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN
++ REFP REFN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE
++ VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH DL VDDA VSS
 
 * capacitors, Cq = 12.5 fF: Cf = 4 Cq, Cs = one switched Cq plus three zeroed Cq
 XCfp1 sump bfp cap_cmim w=2.85u l=2.85u
@@ -65,16 +66,20 @@ XCl INP INN TAPN TAPP STROBE DL DLB VDDA VSS comparator
 
 * amplifier and common-mode loop
 * The P-side capacitors drive the OTA's inverting input, so the loop through FBP is negative.
-XA sumn sump OUTP OUTN CMI VBN VBNC VBPC VDDA VSS ota size=0.5
+XA sumn sump OUTP OUTN CMI VBN BNIP BNIN nsp nsn VBPC VBPC psp psn VDDA VSS ota size=0.5
 XF OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS cmfb
+
+* gain boost of the NMOS cascodes only
+* Without it the stage 3-6 OTA fell to 42.9 dB at ff, 70 C, against 46 dB. The PMOS cascodes
+* keep a fixed gate bias. The booster output leaves the cell as BNO and comes back as BNI, so
+* that a bench can open its loop.
+XBN nsp nsn BNOP BNON VSETN VBBP VBBNS VBBNC VDDA VSS booster_n
+
 * estimated wire loads, Metal2 at 0.1 fF/um (area and fringe to substrate plus one neighbour at
 * minimum spacing, from the kit's Magic extraction rules), for a stage about 100 x 90 um
 * summing nodes, 25 um from the top plates to the OTA inputs
 Cwsp sump VSS 2.5f
 Cwsn sumn VSS 2.5f
-* OTA outputs, 60 um to the feedback switches, the CMFB and the output pins
-Cwop OUTP VSS 6f
-Cwon OUTN VSS 6f
 * stage inputs, 90 um from the input pins along the sampling switches to both comparators
 Cwip INP VSS 9f
 Cwin INN VSS 9f

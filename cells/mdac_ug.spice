@@ -1,6 +1,7 @@
 * mdac_ug: unity-gain 1.5-bit stage (stages 1 and 2)
-.subckt mdac_ug INP INN OUTP OUTN FBP FBN CMO CMI REFP REFN REFBP REFBN VCM VCMI TAPP TAPN
-+ PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBNC VBPC VBP PD DH DL VDDA VSS
+.subckt mdac_ug INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN BPOP BPON BPIP BPIN
++ REFP REFN REFBP REFBN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE
++ VBN VBP VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC PD DH DL VDDA VSS
 
 * capacitors, Cu = 50 fF, top plates on the summing nodes
 XC1ap sump b1ap cap_cmim w=5.77u l=5.77u
@@ -83,16 +84,20 @@ XCl INP INN TAPN TAPP STROBE DL DLB VDDA VSS comparator
 
 * amplifier and common-mode loop
 * The P-side capacitors drive the OTA's inverting input, so the loop through FBP is negative.
-XA sumn sump OUTP OUTN CMI VBN VBNC VBPC VDDA VSS ota
+XA sumn sump OUTP OUTN CMI VBN BNIP BNIN nsp nsn BPIP BPIN psp psn VDDA VSS ota
 XF OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS cmfb
+
+* gain boost of both cascode pairs
+* The booster outputs leave the cell as BNO and BPO and come back as BNI and BPI, so that a
+* bench can open each booster loop.
+XBN nsp nsn BNOP BNON VSETN VBBP VBBNS VBBNC VDDA VSS booster_n
+XBP psp psn BPOP BPON VSETP VBBN VBBPS VBBPC VDDA VSS booster_p
+
 * estimated wire loads, Metal2 at 0.1 fF/um (area and fringe to substrate plus one neighbour at
 * minimum spacing, from the kit's Magic extraction rules), for a stage about 150 x 120 um
 * summing nodes, 40 um from the top plates to the OTA inputs
 Cwsp sump VSS 4f
 Cwsn sumn VSS 4f
-* OTA outputs, 80 um to the feedback switches, the CMFB and the output pins
-Cwop OUTP VSS 8f
-Cwon OUTN VSS 8f
 * stage inputs, 120 um from the input pins along the sampling switches to both comparators
 Cwip INP VSS 12f
 Cwin INN VSS 12f
