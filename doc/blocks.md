@@ -13,7 +13,7 @@ nets and port orders that the cells share, so that each cell can be designed on 
 | REFP, REFN | 0.85 V, 0.35 V | bench, 10 Ω a pin |
 | INP, INN | 0.6 V ± 0.25 V each side | bench, 100 Ω a side |
 | VCM | (REFP + REFN)/2 = 0.6 V, ladder tap 16 | ladder |
-| VCMI | OTA input common mode, ladder tap 18 (0.63 V) for now | ladder |
+| VCMI | OTA input common mode, about 0.48 to 0.62 V over the corners, from a replica of the OTA input device on its tail | bias |
 | T12 T14 T15 T16 T17 T18 T20 | REFN + k/32 · (REFP − REFN) | ladder |
 | IBIAS | 10 µA into the macro | bench, 10 MΩ shunt |
 | CLK, PD | 0 to VDDA, 200 ps edges | bench, 50 Ω |
@@ -78,17 +78,32 @@ of ones. The corrected output is
 |---|---|
 | tgate | A B EN ENB VDDA VSS (parameters wn wp l ngn ngp) |
 | comparator | INP INN REFP REFN STROBE Q QB VDDA VSS (Q high when INP − INN > REFP − REFN) |
-| ota | INP INN OUTP OUTN CMI VBN VBNC VBPC VDDA VSS (parameter size: 1 in stages 1 and 2, 0.5 in stages 3 to 6) |
+| ota | INP INN OUTP OUTN CMI VBN NGP NGN NSP NSN PGP PGN PSP PSN VDDA VSS (parameter size: 1 in stages 1 and 2, 0.5 in stages 3 to 6) |
+| booster_n | SP SN GP GN VSET VBP VBN VBNC VDDA VSS |
+| booster_p | SP SN GP GN VSET VBN VBP VBPC VDDA VSS |
 | cmfb | OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS |
-| mdac_ug | INP INN OUTP OUTN FBP FBN CMO CMI REFP REFN REFBP REFBN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBNC VBPC VBP PD DH DL VDDA VSS |
-| mdac_fa | INP INN OUTP OUTN FBP FBN CMO CMI REFP REFN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBNC VBPC VBP PD DH DL VDDA VSS |
+| mdac_ug | INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN BPOP BPON BPIP BPIN REFP REFN REFBP REFBN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBP VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC PD DH DL VDDA VSS |
+| mdac_fa | INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN REFP REFN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH DL VDDA VSS |
 | clockgen | CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE CLKD VDDA VSS |
-| bias | IBIAS PD VBN VBNC VBPC VBP VDDA VSS |
-| ladder | REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VCMI VDDA VSS |
+| bias | IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS |
+| ladder | REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS |
 | cocado_core | INP INN REFP REFN IBIAS CLK PD DH1 DL1 DH2 DL2 DH3 DL3 DH4 DL4 DH5 DL5 DH6 DL6 F0 F1 F2 CLKD VDDA VSS |
 | cocado | INP INN REFP REFN IBIAS CLK PD D0 D1 D2 D3 D4 D5 D6 D7 VALID VDDA VDDD VSS |
 | cocado_logic_cells | CLKD PD DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 F0 F1 F2 D0 D1 D2 D3 D4 D5 D6 D7 VALID VDDD VSS |
 
 OUTP/OUTN is the OTA output, which drives the next stage. FBP/FBN is where C2 and C3 (or Cf)
 return during amplification. CMO is the CMFB output and CMI the OTA's common-mode control input.
-cocado_core ties OUT to FB and CMO to CMI, so that the pm bench can open either loop.
+BNOP and BNON are booster_n's outputs, and BNIP and BNIN the OTA's NMOS cascode gates. BPO and
+BPI are the same pair for booster_p, which only stages 1 and 2 have. cocado_core ties OUT to FB, CMO to CMI, BNO to BNI
+and BPO to BPI, so that the pm bench can open any of these loops.
+
+## Bias lines
+
+| Net | Use |
+|---|---|
+| VBN | OTA tail gates, made at the tail's own V_DS by the VCMI replica |
+| VBP | CMFB reference, the level of the OTA load gates |
+| VBPC | PMOS cascode gates of the stage 3-6 OTAs, which have no booster_p |
+| VSETN, VSETP | set points of booster_n and booster_p (the cascode source levels) |
+| VBBP, VBBNS, VBBNC | booster_n tail and loads, folding sinks, cascodes |
+| VBBN, VBBPS, VBBPC | booster_p tail and loads, folding sinks, cascodes |
