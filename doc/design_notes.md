@@ -156,9 +156,7 @@ each with `signoff sim` on benches/ota_ac.sp at tt:
 
 The telescopic stack in sg13_lv stays near 46 dB, because each device gets only 0.15 to 0.3 V
 and its gm/gds is 15 to 25 there, whatever the length. The residue row needs about 300 of loop
-gain, so the next step is gain boosting of the cascodes in the stage-1 and stage-2 OTA (about
-20 devices each, which fits the MOSFET budget for two stages only) or a two-stage OTA with
-Miller compensation. The rows residue, sndr_tt and sndr stay pending until then.
+gain, so the OTA was rebuilt as a gain-boosted cascode (next section).
 
 ## S6 dummy load written twice
 
@@ -168,3 +166,54 @@ fa_input subcircuit with three switches and separate top-plate switches. The two
 the same capacitance but are not the same circuit, so the pm margins of S6 and the converter's
 S6 do not see exactly the same load. They should become one cell that both use; this is listed
 in signoff/pending.
+
+## Gain-boosted OTA and the replica VCMI
+
+The OTA is now a telescopic cascode whose NMOS and PMOS cascodes are regulated by booster_n
+and booster_p. Each booster is a fully differential folded cascode of ten devices with a third
+input device on its set point. That device's current is dumped to the rail, so the sense pair's
+common mode settles where the folds balance, at the set point, without a CMFB of its own.
+VCMI comes from a replica of two input fingers on a resistor that sets the tail's V_DS, and
+VBN is made by a tail finger held at that same V_DS, so the tail current is right although the
+tail sits slightly below V_dsat. In ota_ac the stage 1-2 OTA gives 78.0 to 86.1 dB at zero
+output and 72.7 to 85.7 dB at ±250 mV over tt, ss and ff at 0, 27 and 70 °C, and both boosters
+37.3 to 43.7 dB. The failures on the way, each in ota_ac or a scratch deck around it:
+
+1. Replica fingers narrower than the OTA's gave a 327 µA tail instead of 250 µA at tt, because
+   2 µm fingers carry up to 29 % less current per µm. Every copy now uses one finger of the
+   OTA's own width.
+2. An NMOS mirror with L = 1 to 2 µm copied the 10 µA master 15 to 18 % high at ff, 70 °C,
+   because its drain sat 0.4 V above the diode's. 2/4 µm units give a tail of 226 to 253 µA.
+3. Bisecting CMI for the output common mode stuck at 0.613 V, because the common-mode gain is
+   about 2.5e5. ota_ac now holds CMI with a slow bench servo.
+4. booster_p's unity-gain frequency was 150 to 200 MHz, below the stage's closed-loop bandwidth
+   (about 0.52 of the main unity-gain frequency). Three-unit inputs and narrower main cascodes
+   (48 µm PMOS, 32 µm NMOS) brought it to 233 to 356 MHz.
+5. With the set-point device mirrored onto the folding sinks, the booster's common-mode loop had
+   38 to 47° of margin, and in booster_p the set-point device sat in triode under its diode and
+   tracked VSETP with a gain of only 0.33 (offsets of -31 to -98 mV). Dumping its current to
+   the rail removed the mirror pole (90 to 102°) and the offset (+12 to +15 mV, built into the
+   set-point resistors).
+6. The stage 3-6 booster had 55 to 59° of margin with 0.5 µm inputs, and 67 to 70° with 0.3 µm.
+7. The PMOS cascode had only 0.11 V at 0.725 V out at ss, with its source at 0.835 V. VSETP
+   was retuned to about VDDA - 0.19 V.
+8. In PD booster_p leaked 45 nA, because VSETP rose to VDDA and turned its set-point device on.
+   A switch above the set-point resistor and a pull-down cut it to 14.7 nA.
+
+The stage 3-6 OTA without a booster gave 45.3 dB at tt, 46.5 dB at ss and 42.9 dB at ff, 70 °C
+(ota_ac), against 46 dB, so stages 3 to 6 boost their NMOS cascodes with booster_n and keep a
+fixed bias (VBPC) on their PMOS cascodes. They then give 52.4 to 63.0 dB. The converter has
+984 MOSFETs.
+
+## CPU of the whole-converter runs
+
+Each PSP evaluation costs the same whatever the options, so CPU follows the iterations. A
+12.5-clock cut of the first cut's sndr run at tt gave these times with ngspice's iteration
+counts: default solver 157 s (14,232 iterations), KLU 133 s (same iterations; the matrix
+factor time fell from 20 s to 6 s), method = trap 102 s (10,242), trtol = 15 97 s (10,920),
+vntol = 1e-5 135 s, itl4 = 40 138 s. chgtol = 1e-13 gave 39 s on that cut, but on the whole
+boosted run the transient stopped at 1.05 µs of 3.8 µs without an error message, so it is not
+used. The whole boosted sndr run at tt took 13.3 minutes with trtol = 7 and the default
+solver, ff took 13.0 minutes with KLU, and tt took 10.9 minutes with KLU and trtol = 15, with
+the same 64 codes as at trtol = 7. The sndr, sndr40 and wake benches now run with KLU and
+trtol = 15. Method trap was not taken further, and its accuracy on the record was not checked.
