@@ -217,3 +217,12 @@ used. The whole boosted sndr run at tt took 13.3 minutes with trtol = 7 and the 
 solver, ff took 13.0 minutes with KLU, and tt took 10.9 minutes with KLU and trtol = 15, with
 the same 64 codes as at trtol = 7. The sndr, sndr40 and wake benches now run with KLU and
 trtol = 15. Method trap was not taken further, and its accuracy on the record was not checked.
+
+## Solver error of the SNDR record
+
+One sndr run at tt was repeated outside CI at reltol = 1e-4 (KLU, trtol = 7), against the
+reltol = 1e-3 that the sndr, sndr40 and wake benches use. It took 29.2 minutes of one core
+(192,312 iterations). One code of the 64 moved by one LSB (sample 34, 75 against 74), SNDR
+stayed at 48.79 dB (48.792 against 48.791) and SFDR moved from 58.13 to 56.64 dB, because the
+largest spur is made of a few codes. The CI figure therefore carries about 0.01 dB of solver
+error in SNDR and about 1.5 dB in SFDR, which no row judges.
