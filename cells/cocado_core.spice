@@ -30,11 +30,7 @@ Xf0 O6P O6N T14 T18 SO F0 F0B VDDA VSS comparator
 Xf1 O6P O6N T16 T16 SO F1 F1B VDDA VSS comparator
 Xf2 O6P O6N T18 T14 SO F2 F2B VDDA VSS comparator
 
-* S6 dummy load: one flip-around stage input, sampling in phi1
-* A stage-7 input seen from S6: its three input switches merged into one of the same total
-* width, and its eight Cq units. The flash's three comparators stand for its two.
-XSdp O6P DBP P1 P1B VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=2 ngp=4
-XSdn O6N DBN P1 P1B VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=2 ngp=4
-XCdp VCMI DBP cap_cmim w=8.06u l=8.06u
-XCdn VCMI DBN cap_cmim w=8.06u l=8.06u
+* S6 dummy load, one flip-around stage input sampling in phi1
+* The flash's three comparators stand for that stage's two.
+Xdummy O6P O6N VCMI P1 P1B P1E P1EB VDDA VSS fa_dummy
 .ends cocado_core
