@@ -1,9 +1,7 @@
 * pm: loop gain of every OTA loop in the pipeline, Middlebrook double injection
-.param period=50n edge=150p
 .csparam supply={vdd}
-.option rshunt=1e11
 
-* supplies, references and bias as the converter sees them
+* supplies, references and bias
 Vvdda vdda 0 {vdd}
 Vrefp refp_src 0 0.85
 Vrefn refn_src 0 0.35
@@ -20,27 +18,25 @@ Rinn inn_src inn 100
 Xbias ibias pd vbn vbnc vbpc vbp vdda 0 bias
 Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vcmi vdda 0 ladder
 
-* phases, clocked for the settling run and held as DC levels for the AC runs
-* phi1 while CLK is high (0 to 25 ns), phi2 while it is low, 1 ns non-overlap, early phases 0.5 ns
-* early, DAC phases 2.5 ns late, each strobe at the fall of its sampling phase. The phi1 sources
-* start high, so that the first operating point has every switch of one phase closed.
-Vp1 p1 0 dc {vdd} pulse({vdd} 0 24.5n {edge} {edge} {26n-edge} {period})
-Vp1b p1b 0 dc 0 pulse(0 {vdd} 24.5n {edge} {edge} {26n-edge} {period})
-Vp1e p1e 0 dc {vdd} pulse({vdd} 0 24n {edge} {edge} {26.5n-edge} {period})
-Vp1eb p1eb 0 dc 0 pulse(0 {vdd} 24n {edge} {edge} {26.5n-edge} {period})
-Vp1d p1d 0 dc {vdd} pulse({vdd} 0 24.5n {edge} {edge} {28.5n-edge} {period})
-Vp1db p1db 0 dc 0 pulse(0 {vdd} 24.5n {edge} {edge} {28.5n-edge} {period})
-Vp2 p2 0 dc 0 pulse(0 {vdd} 25.5n {edge} {edge} {24n-edge} {period})
-Vp2b p2b 0 dc {vdd} pulse({vdd} 0 25.5n {edge} {edge} {24n-edge} {period})
-Vp2e p2e 0 dc 0 pulse(0 {vdd} 25.5n {edge} {edge} {23.5n-edge} {period})
-Vp2eb p2eb 0 dc {vdd} pulse({vdd} 0 25.5n {edge} {edge} {23.5n-edge} {period})
-Vp2d p2d 0 dc 0 pulse(0 {vdd} 28n {edge} {edge} {21.5n-edge} {period})
-Vp2db p2db 0 dc {vdd} pulse({vdd} 0 28n {edge} {edge} {21.5n-edge} {period})
-Vso so 0 dc 0 pulse(0 {vdd} 24.5n {edge} {edge} {25n-edge} {period})
-Vse se 0 dc 0 pulse(0 {vdd} 49.5n {edge} {edge} {25n-edge} {period})
+* phases, DC levels set by the control script for each amplification state
+* Both strobes stay low. A stage's own comparators sit on its input, outside its loops, and the
+* comparators that load a stage are in reset while it amplifies.
+Vp1 p1 0 dc 0
+Vp1b p1b 0 dc 0
+Vp1e p1e 0 dc 0
+Vp1eb p1eb 0 dc 0
+Vp1d p1d 0 dc 0
+Vp1db p1db 0 dc 0
+Vp2 p2 0 dc 0
+Vp2b p2b 0 dc 0
+Vp2e p2e 0 dc 0
+Vp2eb p2eb 0 dc 0
+Vp2d p2d 0 dc 0
+Vp2db p2db 0 dc 0
+Vso so 0 dc 0
+Vse se 0 dc 0
 
-* stages, each loop broken by a voltage source (OUT to FB, CMO to CMI) and fed by a current
-* source on the output side
+* stages, with OUT/FB and CMO/CMI on separate nets
 Xs1 inp inn o1p o1n f1p f1n cmo1 cmi1 refp refn refp refn vcm vcmi t20 t12
 + p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh1 dl1 vdda 0 mdac_ug
 Xs2 o1p o1n o2p o2n f2p f2n cmo2 cmi2 refp refn vcm vcm vcm vcmi t18 t14
@@ -54,86 +50,135 @@ Xs5 o4p o4n o5p o5n f5p f5n cmo5 cmi5 refp refn vcm vcmi t17 t15
 Xs6 o5p o5n o6p o6n f6p f6n cmo6 cmi6 refp refn vcm vcmi t17 t15
 + p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh6 dl6 vdda 0 mdac_fa
 
-* S6 load: the flash and one flip-around input, sampling in phi1
+* S6 load, as in cocado_core
 Xf0 o6p o6n t14 t18 so f0 f0b vdda 0 comparator
 Xf1 o6p o6n t16 t16 so f1 f1b vdda 0 comparator
 Xf2 o6p o6n t18 t14 so f2 f2b vdda 0 comparator
-Xdummy o6p o6n vcmi p1 p1b p1e p1eb vdda 0 fa_input
+Xdummy o6p o6n vcmi p1 p1b p1e p1eb vdda 0 fa_dummy
 
-.subckt fa_input INP INN VCMI PS PSB PSE PSEB VDDA VSS
-XCfp sump bfp cap_cmim w=5.7u l=5.7u
-XCqp sump bqp cap_cmim w=2.85u l=2.85u
-XCzp sump bzp cap_cmim w=4.95u l=4.95u
-XCfn sumn bfn cap_cmim w=5.7u l=5.7u
-XCqn sumn bqn cap_cmim w=2.85u l=2.85u
-XCzn sumn bzn cap_cmim w=4.95u l=4.95u
-XSifp INP bfp PS PSB VDDA VSS tgate wn=5u wp=16u l=0.2u ngn=1 ngp=2
-XSiqp INP bqp PS PSB VDDA VSS tgate wn=1.5u wp=4u l=0.2u
-XSizp INP bzp PS PSB VDDA VSS tgate wn=4u wp=12u l=0.2u ngn=1 ngp=2
-XSifn INN bfn PS PSB VDDA VSS tgate wn=5u wp=16u l=0.2u ngn=1 ngp=2
-XSiqn INN bqn PS PSB VDDA VSS tgate wn=1.5u wp=4u l=0.2u
-XSizn INN bzn PS PSB VDDA VSS tgate wn=4u wp=12u l=0.2u ngn=1 ngp=2
-XStp sump VCMI PSE PSEB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
-XStn sumn VCMI PSE PSEB VDDA VSS tgate wn=10u wp=32u l=0.2u ngn=1 ngp=4
-.ends fa_input
+* dummy plates, which float while it does not sample
+Rdummytp xdummy.tp vcmi 100meg
+Rdummytn xdummy.tn vcmi 100meg
+Rdummybp xdummy.bp vcm 100meg
+Rdummybn xdummy.bn vcm 100meg
 
 * loop breaks
-Vb1p f1p o1p dc 0 ac 0
-Vb1n f1n o1n dc 0 ac 0
-Ij1p 0 o1p dc 0 ac 0
-Ij1n 0 o1n dc 0 ac 0
-Vc1 cmi1 cmo1 dc 0 ac 0
-Ic1 0 cmo1 dc 0 ac 0
-Vb2p f2p o2p dc 0 ac 0
-Vb2n f2n o2n dc 0 ac 0
-Ij2p 0 o2p dc 0 ac 0
-Ij2n 0 o2n dc 0 ac 0
-Vc2 cmi2 cmo2 dc 0 ac 0
-Ic2 0 cmo2 dc 0 ac 0
-Vb3p f3p o3p dc 0 ac 0
-Vb3n f3n o3n dc 0 ac 0
-Ij3p 0 o3p dc 0 ac 0
-Ij3n 0 o3n dc 0 ac 0
-Vc3 cmi3 cmo3 dc 0 ac 0
-Ic3 0 cmo3 dc 0 ac 0
-Vb4p f4p o4p dc 0 ac 0
-Vb4n f4n o4n dc 0 ac 0
-Ij4p 0 o4p dc 0 ac 0
-Ij4n 0 o4n dc 0 ac 0
-Vc4 cmi4 cmo4 dc 0 ac 0
-Ic4 0 cmo4 dc 0 ac 0
-Vb5p f5p o5p dc 0 ac 0
-Vb5n f5n o5n dc 0 ac 0
-Ij5p 0 o5p dc 0 ac 0
-Ij5n 0 o5n dc 0 ac 0
-Vc5 cmi5 cmo5 dc 0 ac 0
-Ic5 0 cmo5 dc 0 ac 0
-Vb6p f6p o6p dc 0 ac 0
-Vb6n f6n o6n dc 0 ac 0
-Ij6p 0 o6p dc 0 ac 0
-Ij6n 0 o6n dc 0 ac 0
-Vc6 cmi6 cmo6 dc 0 ac 0
-Ic6 0 cmo6 dc 0 ac 0
+* Each break point has a series source Vb_NET from its amplifier-side net NET to the return side
+* and a shunt source Ij_NET into NET. A new kind of loop needs both at each of its points and an
+* entry in the kind list of the control script.
+Vb_o1p f1p o1p dc 0 ac 0
+Vb_o1n f1n o1n dc 0 ac 0
+Ij_o1p 0 o1p dc 0 ac 0
+Ij_o1n 0 o1n dc 0 ac 0
+Vb_cmo1 cmi1 cmo1 dc 0 ac 0
+Ij_cmo1 0 cmo1 dc 0 ac 0
+Vb_o2p f2p o2p dc 0 ac 0
+Vb_o2n f2n o2n dc 0 ac 0
+Ij_o2p 0 o2p dc 0 ac 0
+Ij_o2n 0 o2n dc 0 ac 0
+Vb_cmo2 cmi2 cmo2 dc 0 ac 0
+Ij_cmo2 0 cmo2 dc 0 ac 0
+Vb_o3p f3p o3p dc 0 ac 0
+Vb_o3n f3n o3n dc 0 ac 0
+Ij_o3p 0 o3p dc 0 ac 0
+Ij_o3n 0 o3n dc 0 ac 0
+Vb_cmo3 cmi3 cmo3 dc 0 ac 0
+Ij_cmo3 0 cmo3 dc 0 ac 0
+Vb_o4p f4p o4p dc 0 ac 0
+Vb_o4n f4n o4n dc 0 ac 0
+Ij_o4p 0 o4p dc 0 ac 0
+Ij_o4n 0 o4n dc 0 ac 0
+Vb_cmo4 cmi4 cmo4 dc 0 ac 0
+Ij_cmo4 0 cmo4 dc 0 ac 0
+Vb_o5p f5p o5p dc 0 ac 0
+Vb_o5n f5n o5n dc 0 ac 0
+Ij_o5p 0 o5p dc 0 ac 0
+Ij_o5n 0 o5n dc 0 ac 0
+Vb_cmo5 cmi5 cmo5 dc 0 ac 0
+Ij_cmo5 0 cmo5 dc 0 ac 0
+Vb_o6p f6p o6p dc 0 ac 0
+Vb_o6n f6n o6n dc 0 ac 0
+Ij_o6p 0 o6p dc 0 ac 0
+Ij_o6n 0 o6n dc 0 ac 0
+Vb_cmo6 cmi6 cmo6 dc 0 ac 0
+Ij_cmo6 0 cmo6 dc 0 ac 0
 
-* DC holds on the CMFB control nodes, which have no DC path of their own.
-* A 1 GH choke is a short for the operating point and open from 1 kHz up. It starts the
-* settling run with every control node at VBP and is then moved to the settled level.
-Lh1 cmo1 h1 1g
-Vh1 h1 vbp dc 0
-Lh2 cmo2 h2 1g
-Vh2 h2 vbp dc 0
-Lh3 cmo3 h3 1g
-Vh3 h3 vbp dc 0
-Lh4 cmo4 h4 1g
-Vh4 h4 vbp dc 0
-Lh5 cmo5 h5 1g
-Vh5 h5 vbp dc 0
-Lh6 cmo6 h6 1g
-Vh6 h6 vbp dc 0
+* CMFB control holds
+* The frozen CMFB leaves its control node without a DC path. Each is held through 500 Mohm at the
+* level that the search in the control script finds, and sensed from both outputs through 1 Gohm,
+* a DC copy of the sensing capacitors. The copy closes the common-mode loop at DC, so the outputs
+* stay off the rails while the levels are searched and the operating points converge. All of
+* these are open from a few kHz up.
+Vhold hold 0 dc 0
+Rh1 cmo1 h1 500meg
+Vh1 h1 hold dc 0.6
+Rsp1 cmo1 o1p 1g
+Rsn1 cmo1 o1n 1g
+Rh2 cmo2 h2 500meg
+Vh2 h2 hold dc 0.6
+Rsp2 cmo2 o2p 1g
+Rsn2 cmo2 o2n 1g
+Rh3 cmo3 h3 500meg
+Vh3 h3 hold dc 0.6
+Rsp3 cmo3 o3p 1g
+Rsn3 cmo3 o3n 1g
+Rh4 cmo4 h4 500meg
+Vh4 h4 hold dc 0.6
+Rsp4 cmo4 o4p 1g
+Rsn4 cmo4 o4n 1g
+Rh5 cmo5 h5 500meg
+Vh5 h5 hold dc 0.6
+Rsp5 cmo5 o5p 1g
+Rsn5 cmo5 o5n 1g
+Rh6 cmo6 h6 500meg
+Vh6 h6 hold dc 0.6
+Rsp6 cmo6 o6p 1g
+Rsn6 cmo6 o6n 1g
 
-* Decisions are held at D = 0 (DH low, DL high) through chokes as well, because the latches
-* have no preferred state in an operating point. A zero input gives the same decisions in the
-* settling run, so the chokes carry no current there.
+* summing nodes and zeroed DAC plates
+* An amplifying stage's summing nodes, and the bottom plates that D = 0 shorts P to N, keep
+* only their charge. 100 Mohm to the level each returns to sets their DC and is open from a few
+* kHz up. The OTA's gate current moves the summing nodes by a few mV across it.
+Rsum1p xs1.sump vcmi 100meg
+Rsum1n xs1.sumn vcmi 100meg
+Rsum2p xs2.sump vcmi 100meg
+Rsum2n xs2.sumn vcmi 100meg
+Rsum3p xs3.sump vcmi 100meg
+Rsum3n xs3.sumn vcmi 100meg
+Rsum4p xs4.sump vcmi 100meg
+Rsum4n xs4.sumn vcmi 100meg
+Rsum5p xs5.sump vcmi 100meg
+Rsum5n xs5.sumn vcmi 100meg
+Rsum6p xs6.sump vcmi 100meg
+Rsum6n xs6.sumn vcmi 100meg
+Rdac1ap xs1.b1ap vcm 100meg
+Rdac1an xs1.b1an vcm 100meg
+Rdac1bp xs1.b1bp vcm 100meg
+Rdac1bn xs1.b1bn vcm 100meg
+Rdac2ap xs2.b1ap vcm 100meg
+Rdac2an xs2.b1an vcm 100meg
+Rdac2bp xs2.b1bp vcm 100meg
+Rdac2bn xs2.b1bn vcm 100meg
+Rdac3qp xs3.bqp vcm 100meg
+Rdac3qn xs3.bqn vcm 100meg
+Rdac3zp xs3.bzp vcm 100meg
+Rdac3zn xs3.bzn vcm 100meg
+Rdac4qp xs4.bqp vcm 100meg
+Rdac4qn xs4.bqn vcm 100meg
+Rdac4zp xs4.bzp vcm 100meg
+Rdac4zn xs4.bzn vcm 100meg
+Rdac5qp xs5.bqp vcm 100meg
+Rdac5qn xs5.bqn vcm 100meg
+Rdac5zp xs5.bzp vcm 100meg
+Rdac5zn xs5.bzn vcm 100meg
+Rdac6qp xs6.bqp vcm 100meg
+Rdac6qn xs6.bqn vcm 100meg
+Rdac6zp xs6.bzp vcm 100meg
+Rdac6zn xs6.bzn vcm 100meg
+
+* decisions
+* Every stage holds D = 0 (DH low, DL high) and the flash all zeros. The SR latches have no
+* preferred state in an operating point, so 1 GH chokes set them and are open in the AC runs.
 Ldh1 dh1 0 1g
 Ldl1 dl1 vdda 1g
 Ldh2 dh2 0 1g
@@ -146,88 +191,35 @@ Ldh5 dh5 0 1g
 Ldl5 dl5 vdda 1g
 Ldh6 dh6 0 1g
 Ldl6 dl6 vdda 1g
+Lf0 f0 0 1g
+Lf1 f1 0 1g
+Lf2 f2 0 1g
 
-* floating nodes of the amplifying stages, for the AC operating points
-.nodeset v(xs1.sump)=0.6 v(xs1.sumn)=0.6
-.nodeset v(xs2.sump)=0.6 v(xs2.sumn)=0.6
-.nodeset v(xs3.sump)=0.6 v(xs3.sumn)=0.6
-.nodeset v(xs4.sump)=0.6 v(xs4.sumn)=0.6
-.nodeset v(xs5.sump)=0.6 v(xs5.sumn)=0.6
-.nodeset v(xs6.sump)=0.6 v(xs6.sumn)=0.6
-.nodeset v(xs1.b1ap)=0.6 v(xs1.b1an)=0.6 v(xs1.b1bp)=0.6 v(xs1.b1bn)=0.6
-.nodeset v(xs2.b1ap)=0.6 v(xs2.b1an)=0.6 v(xs2.b1bp)=0.6 v(xs2.b1bn)=0.6
-.nodeset v(xs3.bqp)=0.6 v(xs3.bqn)=0.6 v(xs3.bzp)=0.6 v(xs3.bzn)=0.6
-.nodeset v(xs4.bqp)=0.6 v(xs4.bqn)=0.6 v(xs4.bzp)=0.6 v(xs4.bzn)=0.6
-.nodeset v(xs5.bqp)=0.6 v(xs5.bqn)=0.6 v(xs5.bzp)=0.6 v(xs5.bzn)=0.6
-.nodeset v(xs6.bqp)=0.6 v(xs6.bqn)=0.6 v(xs6.bzp)=0.6 v(xs6.bzn)=0.6
-
-* start of the settling run: summing nodes and switched plates at mid-rail
-.ic v(xs1.sump)=0.6 v(xs1.sumn)=0.6 v(xs2.sump)=0.6 v(xs2.sumn)=0.6 v(xs3.sump)=0.6 v(xs3.sumn)=0.6
-.ic v(xs4.sump)=0.6 v(xs4.sumn)=0.6 v(xs5.sump)=0.6 v(xs5.sumn)=0.6 v(xs6.sump)=0.6 v(xs6.sumn)=0.6
-.ic v(xs2.b1ap)=0.6 v(xs2.b1an)=0.6 v(xs2.b1bp)=0.6 v(xs2.b1bn)=0.6
-.ic v(xs4.bqp)=0.6 v(xs4.bqn)=0.6 v(xs4.bzp)=0.6 v(xs4.bzn)=0.6
-.ic v(xs6.bqp)=0.6 v(xs6.bqn)=0.6 v(xs6.bzp)=0.6 v(xs6.bzn)=0.6
+* Direct Newton iteration never converges on this circuit, so the operating points go straight
+* to gmin stepping, in steps of 2, which took a third to a half of the default's iterations and
+* never fell back to source stepping. KLU hit singular matrices at 70 C.
+.option noopiter gminfactor=2
 
 .control
 set wr_singlescale
 set wr_vecnames
 
+* Loop kinds: name, mode, amplifier-side net (stage number, then p or n for a pair, appended),
+* first and last stage. dm drives a P/N pair in antiphase, cm drives it in phase and single
+* drives one point. Every kind gives a loop file pm_s<stage>_<name>.txt per stage.
+set kinds = ( dm dm o 1 6 cm single cmo 1 6 )
+
 setplot const
-let target = 0
-let hold = 0
-let hold_last = 0
-let low = 0
-let high = 0
-let error_last = 0
-let error_now = 0
-let step_count = 0
-let target1 = 0
-let start1 = 0
-let target2 = 0
-let start2 = 0
-let target3 = 0
-let start3 = 0
-let target4 = 0
-let start4 = 0
-let target5 = 0
-let start5 = 0
-let target6 = 0
-let start6 = 0
+let hold = vector(7)*0 + 0.6
+let worst = 1
 
-* settling run: 6 clocks with a zero input, so that every decision is D = 0
-save v(vbp) v(cmo1) v(cmo2) v(cmo3) v(cmo4) v(cmo5) v(cmo6) v(o1p) v(o1n) v(o2p) v(o2n)
-+ v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n)
-tran 1n 300n
-
-* settled levels at the end of each stage's amplification phase
-foreach stage 1 2 3 4 5 6
-  let out_cm = (v(o{$stage}p) + v(o{$stage}n)) / 2
-  let control = v(cmo{$stage}) - v(vbp)
-  if $stage = 1 or $stage = 3 or $stage = 5
-    meas tran out_cm_s{$stage} find out_cm at=299n
-    meas tran control_s{$stage} find control at=299n
-  else
-    meas tran out_cm_s{$stage} find out_cm at=274n
-    meas tran control_s{$stage} find control at=274n
-  end
-  let const.target{$stage} = out_cm_s{$stage}
-  let const.start{$stage} = control_s{$stage}
-end
-alter vso dc = 0
-alter vse dc = 0
-delete all
-
-foreach stage 1 2 3 4 5 6
-  * Odd stages amplify in phi2 while the even ones sample from them, and the reverse.
-  * The summing nodes of the amplifying stages have no DC path, so their top-plate PMOS
-  * gate is held at 0.4 V instead of VDDA. Its subthreshold leakage keeps the summing node at
-  * VCMI against the 1e11 ohm node shunts that the operating point needs, and is small
-  * against the summing node's admittance above a few hundred kHz.
-  if $stage = 1 or $stage = 3 or $stage = 5
+* odd stages amplify in phase 2, even ones in phase 1
+foreach phase 2 1
+  if $phase = 2
     alter vp1 dc = 0
     alter vp1b dc = $&supply
     alter vp1e dc = 0
-    alter vp1eb dc = 0.4
+    alter vp1eb dc = $&supply
     alter vp1d dc = 0
     alter vp1db dc = $&supply
     alter vp2 dc = $&supply
@@ -246,87 +238,190 @@ foreach stage 1 2 3 4 5 6
     alter vp2 dc = 0
     alter vp2b dc = $&supply
     alter vp2e dc = 0
-    alter vp2eb dc = 0.4
+    alter vp2eb dc = $&supply
     alter vp2d dc = 0
     alter vp2db dc = $&supply
   end
 
-  * Move the control-node hold until the operating point has the settled output common mode.
-  * The open common-mode loop has a gain of a few hundred and saturates, so the hold is first
-  * bracketed by bisection (a higher hold lowers the outputs) and then refined by secant steps.
-  let const.target = const.target{$stage}
-  let const.low = const.start{$stage} - 0.2
-  let const.high = const.start{$stage} + 0.2
-  let const.step_count = 0
-  while const.step_count < 12
-    let const.hold = (const.low + const.high) / 2
-    alter vh{$stage} dc = $&const.hold
-    op
-    let const.error_now = (v(o{$stage}p) + v(o{$stage}n)) / 2 - const.target
-    if const.error_now > 0
-      let const.low = const.hold
-    else
-      let const.high = const.hold
+  * hold levels that put every output common mode at VCM
+  * An operating point from scratch takes a few hundred iterations here, so a bisection by
+  * operating points would take minutes. The levels come from DC sweeps instead, which carry
+  * each solution on to the next point. A wide sweep moves every hold from -2.4 V to +1.6 V
+  * around its level, because leakage into the control node moves the right level by up to
+  * 1 V over the corners, and each stage's zero crossing is interpolated. A 10 mV sweep then
+  * checks the levels and takes a secant step. It is wide again while any output is 20 mV off.
+  set sweeps = 0
+  repeat 6
+    foreach stage 1 2 3 4 5 6
+      alter vh{$stage} dc = const.hold[{$stage}]
     end
-    let const.step_count = const.step_count + 1
-  end
-  let const.hold_last = const.hold
-  let const.error_last = const.error_now
-  let const.hold = (const.low + const.high) / 2
-  while const.step_count < 16
-    alter vh{$stage} dc = $&const.hold
-    op
-    let const.error_now = (v(o{$stage}p) + v(o{$stage}n)) / 2 - const.target
-    if abs(const.error_now) < 1m
+    if const.worst > 20m
+      dc vhold -2.4 1.6 40m
+    else
+      dc vhold 0 10m 10m
+    end
+    let counted = $sweeps + 1
+    set sweeps = "$&counted"
+    let move = v(hold)
+    let points = length(move)
+    let const.worst = 0
+    let summing_offset = 0
+    foreach stage 1 2 3 4 5 6
+      let deviation = (v(o{$stage}p) + v(o{$stage}n)) / 2 - v(vcm)
+      let summing = (v(xs{$stage}.sump) + v(xs{$stage}.sumn)) / 2 - v(vcmi)
+      let summing_offset = max(summing_offset, abs(summing[0]))
+      let lower = 0
+      if points > 2
+        let lower = floor(mean(deviation gt 0) * points + 0.5) - 1
+        let const.worst = 10m
+      else
+        let const.worst = max(const.worst, abs(deviation[0]))
+      end
+      if lower ge 0 and lower le points - 2
+        let slope = (deviation[lower + 1] - deviation[lower]) / (move[lower + 1] - move[lower])
+        let const.hold[{$stage}] = const.hold[{$stage}] + move[lower] - deviation[lower] / slope
+      end
+    end
+    set offset = "$&summing_offset"
+    if const.worst < 500u
       break
     end
-    let slope = (const.error_now - const.error_last) / (const.hold - const.hold_last)
-    let const.hold_last = const.hold
-    let const.error_last = const.error_now
-    let const.hold = const.hold - const.error_now / slope
-    let const.step_count = const.step_count + 1
   end
-  echo "stage $stage: output common mode" $&const.target "error" $&const.error_now "after" $&const.step_count "steps"
+  foreach stage 1 2 3 4 5 6
+    alter vh{$stage} dc = const.hold[{$stage}]
+  end
+  set worst = "$&const.worst"
+  echo "phase $phase: output common modes within $worst V of VCM after $sweeps sweeps, summing nodes within $offset V of VCMI"
+  set kinds_now = ( $kinds )
+  if $worst > 1e-3
+    echo "phase $phase: the output common modes missed VCM, so no loop of this phase is written"
+    set kinds_now = ( )
+  end
 
-  * differential loop, voltage then current injection
-  alter @vb{$stage}p[acmag] = 0.5
-  alter @vb{$stage}n[acmag] = 0.5
-  alter @vb{$stage}n[acphase] = 180
-  ac dec 20 1k 10g
-  let tv = -(v(o{$stage}p) - v(o{$stage}n)) / (v(f{$stage}p) - v(f{$stage}n))
-  set voltage_plot = "$curplot"
-  alter @vb{$stage}p[acmag] = 0
-  alter @vb{$stage}n[acmag] = 0
-  alter @ij{$stage}p[acmag] = 0.5
-  alter @ij{$stage}n[acmag] = 0.5
-  alter @ij{$stage}n[acphase] = 180
-  ac dec 20 1k 10g
-  let iy = -(i(vb{$stage}p) - i(vb{$stage}n))
-  let ti = 1 / iy - 1
-  let tv = {$voltage_plot}.tv
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_re = real(loop)
-  let loop_im = imag(loop)
-  wrdata pm_s{$stage}_dm.txt loop_re loop_im
-  alter @ij{$stage}p[acmag] = 0
-  alter @ij{$stage}n[acmag] = 0
+  * one kind at a time
+  set field = 0
+  foreach word $kinds_now
+    let counted = $field + 1
+    set field = "$&counted"
+    if $field = 1
+      set kind = $word
+    end
+    if $field = 2
+      set mode = $word
+    end
+    if $field = 3
+      set net = $word
+    end
+    if $field = 4
+      set first = $word
+    end
+    if $field = 5
+      set last = $word
+      set field = 0
+      strcmp single $mode single
+      strcmp common $mode cm
+      strcmp differential $mode dm
 
-  * common-mode loop
-  alter @vc{$stage}[acmag] = 1
-  ac dec 20 1k 10g
-  let tv = -v(cmo{$stage}) / v(cmi{$stage})
-  set voltage_plot = "$curplot"
-  alter @vc{$stage}[acmag] = 0
-  alter @ic{$stage}[acmag] = 1
-  ac dec 20 1k 10g
-  let iy = -i(vc{$stage})
-  let ti = 1 / iy - 1
-  let tv = {$voltage_plot}.tv
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_re = real(loop)
-  let loop_im = imag(loop)
-  wrdata pm_s{$stage}_cm.txt loop_re loop_im
-  alter @ic{$stage}[acmag] = 0
+      * stages that amplify in this phase and have this kind of loop
+      set stages = ( )
+      foreach stage 1 2 3 4 5 6
+        let parity = $stage - 2 * floor($stage / 2)
+        if parity = $phase - 1 and $stage >= $first and $stage <= $last
+          set stages = ( $stages $stage )
+        end
+      end
+
+      * A differential injection leaves the shared bias and reference lines still, so those
+      * stages share one run. A common-mode one moves them, by up to 6 degrees in another stage's
+      * margin at tt, so each of those stages gets a run of its own.
+      set groups = ( $stages )
+      if $differential = 0
+        set groups = ( all )
+      end
+      foreach group $groups
+        set injected = ( )
+        foreach stage $stages
+          strcmp whole $group all
+          strcmp same $group $stage
+          if $whole = 0 or $same = 0
+            set injected = ( $injected $stage )
+          end
+        end
+
+        * voltage injection, Tv = -vy/vx with vx = vy + 1
+        foreach stage $injected
+          if $single = 0
+            alter @vb_{$net}{$stage}[acmag] = 1
+          else
+            if $common = 0
+              alter @vb_{$net}{$stage}p[acmag] = 1
+              alter @vb_{$net}{$stage}n[acmag] = 1
+            else
+              alter @vb_{$net}{$stage}p[acmag] = 0.5
+              alter @vb_{$net}{$stage}n[acmag] = 0.5
+              alter @vb_{$net}{$stage}n[acphase] = 180
+            end
+          end
+        end
+        ac dec 20 10k 10g
+        set voltage_plot = $curplot
+        foreach stage $injected
+          if $single = 0
+            let vy = v({$net}{$stage})
+            alter @vb_{$net}{$stage}[acmag] = 0
+          else
+            if $common = 0
+              let vy = (v({$net}{$stage}p) + v({$net}{$stage}n)) / 2
+            else
+              let vy = v({$net}{$stage}p) - v({$net}{$stage}n)
+            end
+            alter @vb_{$net}{$stage}p[acmag] = 0
+            alter @vb_{$net}{$stage}n[acmag] = 0
+            alter @vb_{$net}{$stage}n[acphase] = 0
+          end
+          let tv{$stage} = -vy / (vy + 1)
+        end
+
+        * current injection, Ti = 1/ix - 1 with ix the share that enters the return side
+        foreach stage $injected
+          if $single = 0
+            alter @ij_{$net}{$stage}[acmag] = 1
+          else
+            alter @ij_{$net}{$stage}p[acmag] = 0.5
+            alter @ij_{$net}{$stage}n[acmag] = 0.5
+            if $common <> 0
+              alter @ij_{$net}{$stage}n[acphase] = 180
+            end
+          end
+        end
+        ac dec 20 10k 10g
+        foreach stage $injected
+          if $single = 0
+            let ix = -i(vb_{$net}{$stage})
+            alter @ij_{$net}{$stage}[acmag] = 0
+          else
+            if $common = 0
+              let ix = -(i(vb_{$net}{$stage}p) + i(vb_{$net}{$stage}n))
+            else
+              let ix = -(i(vb_{$net}{$stage}p) - i(vb_{$net}{$stage}n))
+            end
+            alter @ij_{$net}{$stage}p[acmag] = 0
+            alter @ij_{$net}{$stage}n[acmag] = 0
+            alter @ij_{$net}{$stage}n[acphase] = 0
+          end
+          let ti = 1 / ix - 1
+          let tv = {$voltage_plot}.tv{$stage}
+          let tv_re = real(tv)
+          let tv_im = imag(tv)
+          let ti_re = real(ti)
+          let ti_im = imag(ti)
+          wrdata pm_s{$stage}_{$kind}.txt tv_re tv_im ti_re ti_im
+        end
+        destroy $voltage_plot
+        destroy $curplot
+      end
+    end
+  end
 end
 .endc
 .end

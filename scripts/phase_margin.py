@@ -1,53 +1,69 @@
 #!/usr/bin/env python3
-"""Phase margin, unity-gain frequency and DC gain of the pm bench's twelve loops.
-
-The pm deck writes one file a loop, pm_s<stage>_<dm|cm>.txt, with columns frequency,
-real and imaginary part of the loop gain T (positive at DC for negative feedback).
-"""
+"""Phase margin, unity-gain frequency and DC gain of every loop that the pm bench opens."""
 import math
 import os
 import sys
 
-STAGES = range(1, 7)
-MODES = ("dm", "cm")
+# every loop the pm deck must write, by stage
+LOOPS = (
+    "s1_dm", "s1_cm",
+    "s2_dm", "s2_cm",
+    "s3_dm", "s3_cm",
+    "s4_dm", "s4_cm",
+    "s5_dm", "s5_cm",
+    "s6_dm", "s6_cm",
+)
+COLUMNS = ("frequency", "tv_re", "tv_im", "ti_re", "ti_im")
 
 
 class LoopError(Exception):
     pass
 
 
-def loop_names():
-    return [f"s{stage}_{mode}" for stage in STAGES for mode in MODES]
-
-
 def read_loop(path):
+    """Frequencies and Middlebrook's voltage and current ratios Tv and Ti from pm_<loop>.txt."""
     if not os.path.isfile(path):
         raise LoopError(f"{path}: missing")
-    freq, gain = [], []
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                if number == 1 and not freq:
-                    continue  # column names
-                raise LoopError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) < 3:
-                raise LoopError(f"{path}:{number}: expected frequency, real, imaginary")
-            if not all(math.isfinite(value) for value in values[:3]):
-                raise LoopError(f"{path}:{number}: non-finite value")
-            freq.append(values[0])
-            gain.append(complex(values[1], values[2]))
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or tuple(word.lower() for word in rows[0]) != COLUMNS:
+        raise LoopError(f"{path}: expected the columns {' '.join(COLUMNS)}")
+    freq, tv, ti = [], [], []
+    for number, fields in enumerate(rows[1:], 2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number: {' '.join(fields)!r}") from None
+        if len(values) != len(COLUMNS):
+            raise LoopError(f"{path}:{number}: expected {len(COLUMNS)} values")
+        if not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}:{number}: value that is not finite")
+        freq.append(values[0])
+        tv.append(complex(values[1], values[2]))
+        ti.append(complex(values[3], values[4]))
     if len(freq) < 10:
         raise LoopError(f"{path}: only {len(freq)} points")
-    if any(b <= a for a, b in zip(freq, freq[1:])) or freq[0] <= 0:
+    if freq[0] <= 0 or any(b <= a for a, b in zip(freq, freq[1:])):
         raise LoopError(f"{path}: frequencies must be positive and rising")
+    return freq, tv, ti
+
+
+def middlebrook(tv, ti):
+    """Loop gain T, positive at low frequency for negative feedback."""
+    gain = []
+    for voltage, current in zip(tv, ti):
+        denominator = voltage + current + 2
+        if denominator == 0:
+            raise LoopError("Tv + Ti + 2 is zero")
+        gain.append((voltage * current - 1) / denominator)
     if any(value == 0 for value in gain):
-        raise LoopError(f"{path}: zero loop gain")
-    return freq, gain
+        raise LoopError("zero loop gain")
+    return gain
+
+
+def loop_gain(path):
+    freq, tv, ti = read_loop(path)
+    return freq, middlebrook(tv, ti)
 
 
 def unwrapped_phase(gain):
@@ -64,10 +80,12 @@ def unwrapped_phase(gain):
 
 
 def analyse(freq, gain):
-    """Return (margin_deg, ugf_hz, dc_gain_db). The margin is the least over all unity crossings.
+    """Return (margin_deg, ugf_hz, dc_gain_db).
 
-    The DC gain is the largest gain below the unity crossing, because the bench's DC holds
-    pull the loop gain down at the lowest frequencies.
+    The margin is the least over every unity crossing, and the unity-gain frequency is the first
+    crossing on the way down. The bench's DC holds bend the loop gain at the lowest frequencies,
+    so the DC gain is read where the phase is nearest zero below the crossing, in the middle of
+    the loop's flat band.
     """
     level = [20 * math.log10(abs(value)) for value in gain]
     phase = unwrapped_phase(gain)
@@ -77,34 +95,33 @@ def analyse(freq, gain):
             fraction = level[k] / (level[k] - level[k + 1])
             log_f = math.log10(freq[k]) + fraction * (math.log10(freq[k + 1]) - math.log10(freq[k]))
             crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
-            crossings.append((10 ** log_f, 180 + crossing_phase, level[k] > level[k + 1]))
+            crossings.append((10 ** log_f, 180 + crossing_phase, level[k] > level[k + 1], k))
     falling = [crossing for crossing in crossings if crossing[2]]
     if not falling:
         raise LoopError("loop gain never falls through unity")
     margin = min(crossing[1] for crossing in crossings)
-    plateau = max(level[: [f for f in freq].index(next(f for f in freq if f >= falling[0][0]))])
-    return margin, falling[0][0], plateau
+    below = falling[0][3] + 1
+    flat = min(range(below), key=lambda k: abs(phase[k]))
+    return margin, falling[0][0], level[flat]
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     results = {}
-    try:
-        for name in loop_names():
-            path = os.path.join(folder, f"pm_{name}.txt")
-            try:
-                results[name] = analyse(*read_loop(path))
-            except LoopError as error:
-                raise LoopError(f"{name}: {error}") from None
-    except LoopError as error:
-        print(f"phase_margin: {error}", file=sys.stderr)
-        return 1
+    for name in LOOPS:
+        path = os.path.join(folder, f"pm_{name}.txt")
+        try:
+            results[name] = analyse(*loop_gain(path))
+        except LoopError as error:
+            print(f"phase_margin: {name}: {error}", file=sys.stderr)
+            return 1
 
     for name, (margin, ugf, gain_db) in results.items():
         print(f"pm_{name}_deg = {margin:.2f}")
-        print(f"ugf_{name}_mhz = {ugf / 1e6:.2f}")
         print(f"gain_{name}_db = {gain_db:.2f}")
+        print(f"ugf_{name}_mhz = {ugf / 1e6:.2f}")
     worst = min(results, key=lambda name: results[name][0])
+    print(f"least margin in loop {worst}")
     print(f"pm_deg = {results[worst][0]:.2f}")
     return 0
 
