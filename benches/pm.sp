@@ -15,8 +15,8 @@ Vinn inn_src 0 0.6
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 
-Xbias ibias pd vbn vbnc vbpc vbp vdda 0 bias
-Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vcmi vdda 0 ladder
+Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
+Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
 * phases, DC levels set by the control script for each amplification state
 * Both strobes stay low. A stage's own comparators sit on its input, outside its loops, and the
@@ -36,19 +36,25 @@ Vp2db p2db 0 dc 0
 Vso so 0 dc 0
 Vse se 0 dc 0
 
-* stages, with OUT/FB and CMO/CMI on separate nets
-Xs1 inp inn o1p o1n f1p f1n cmo1 cmi1 refp refn refp refn vcm vcmi t20 t12
-+ p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh1 dl1 vdda 0 mdac_ug
-Xs2 o1p o1n o2p o2n f2p f2n cmo2 cmi2 refp refn vcm vcm vcm vcmi t18 t14
-+ p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh2 dl2 vdda 0 mdac_ug
-Xs3 o2p o2n o3p o3n f3p f3n cmo3 cmi3 refp refn vcm vcmi t17 t15
-+ p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh3 dl3 vdda 0 mdac_fa
-Xs4 o3p o3n o4p o4n f4p f4n cmo4 cmi4 refp refn vcm vcmi t17 t15
-+ p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh4 dl4 vdda 0 mdac_fa
-Xs5 o4p o4n o5p o5n f5p f5n cmo5 cmi5 refp refn vcm vcmi t17 t15
-+ p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh5 dl5 vdda 0 mdac_fa
-Xs6 o5p o5n o6p o6n f6p f6n cmo6 cmi6 refp refn vcm vcmi t17 t15
-+ p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh6 dl6 vdda 0 mdac_fa
+* stages, with OUT/FB, CMO/CMI and the booster outputs and cascode gates on separate nets
+Xs1 inp inn o1p o1n f1p f1n cmo1 cmi1 gn1p gn1n bni1p bni1n gp1p gp1n bpi1p bpi1n
++ refp refn refp refn vcm vcmi t20 t12 p1 p1b p1e p1eb p2 p2b p2d p2db so
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh1 dl1 vdda 0 mdac_ug
+Xs2 o1p o1n o2p o2n f2p f2n cmo2 cmi2 gn2p gn2n bni2p bni2n gp2p gp2n bpi2p bpi2n
++ refp refn vcm vcm vcm vcmi t18 t14 p2 p2b p2e p2eb p1 p1b p1d p1db se
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh2 dl2 vdda 0 mdac_ug
+Xs3 o2p o2n o3p o3n f3p f3n cmo3 cmi3 gn3p gn3n bni3p bni3n
++ refp refn vcm vcmi t17 t15 p1 p1b p1e p1eb p2 p2b p2d p2db so
++ vbn vbp vbpc vsetn vbbp vbbns vbbnc pd dh3 dl3 vdda 0 mdac_fa
+Xs4 o3p o3n o4p o4n f4p f4n cmo4 cmi4 gn4p gn4n bni4p bni4n
++ refp refn vcm vcmi t17 t15 p2 p2b p2e p2eb p1 p1b p1d p1db se
++ vbn vbp vbpc vsetn vbbp vbbns vbbnc pd dh4 dl4 vdda 0 mdac_fa
+Xs5 o4p o4n o5p o5n f5p f5n cmo5 cmi5 gn5p gn5n bni5p bni5n
++ refp refn vcm vcmi t17 t15 p1 p1b p1e p1eb p2 p2b p2d p2db so
++ vbn vbp vbpc vsetn vbbp vbbns vbbnc pd dh5 dl5 vdda 0 mdac_fa
+Xs6 o5p o5n o6p o6n f6p f6n cmo6 cmi6 gn6p gn6n bni6p bni6n
++ refp refn vcm vcmi t17 t15 p2 p2b p2e p2eb p1 p1b p1d p1db se
++ vbn vbp vbpc vsetn vbbp vbbns vbbnc pd dh6 dl6 vdda 0 mdac_fa
 
 * S6 load, as in cocado_core
 Xf0 o6p o6n t14 t18 so f0 f0b vdda 0 comparator
@@ -102,6 +108,39 @@ Ij_o6p 0 o6p dc 0 ac 0
 Ij_o6n 0 o6n dc 0 ac 0
 Vb_cmo6 cmi6 cmo6 dc 0 ac 0
 Ij_cmo6 0 cmo6 dc 0 ac 0
+* booster loops, broken between each booster output and the cascode gates it drives
+Vb_gn1p bni1p gn1p dc 0 ac 0
+Vb_gn1n bni1n gn1n dc 0 ac 0
+Ij_gn1p 0 gn1p dc 0 ac 0
+Ij_gn1n 0 gn1n dc 0 ac 0
+Vb_gn2p bni2p gn2p dc 0 ac 0
+Vb_gn2n bni2n gn2n dc 0 ac 0
+Ij_gn2p 0 gn2p dc 0 ac 0
+Ij_gn2n 0 gn2n dc 0 ac 0
+Vb_gn3p bni3p gn3p dc 0 ac 0
+Vb_gn3n bni3n gn3n dc 0 ac 0
+Ij_gn3p 0 gn3p dc 0 ac 0
+Ij_gn3n 0 gn3n dc 0 ac 0
+Vb_gn4p bni4p gn4p dc 0 ac 0
+Vb_gn4n bni4n gn4n dc 0 ac 0
+Ij_gn4p 0 gn4p dc 0 ac 0
+Ij_gn4n 0 gn4n dc 0 ac 0
+Vb_gn5p bni5p gn5p dc 0 ac 0
+Vb_gn5n bni5n gn5n dc 0 ac 0
+Ij_gn5p 0 gn5p dc 0 ac 0
+Ij_gn5n 0 gn5n dc 0 ac 0
+Vb_gn6p bni6p gn6p dc 0 ac 0
+Vb_gn6n bni6n gn6n dc 0 ac 0
+Ij_gn6p 0 gn6p dc 0 ac 0
+Ij_gn6n 0 gn6n dc 0 ac 0
+Vb_gp1p bpi1p gp1p dc 0 ac 0
+Vb_gp1n bpi1n gp1n dc 0 ac 0
+Ij_gp1p 0 gp1p dc 0 ac 0
+Ij_gp1n 0 gp1n dc 0 ac 0
+Vb_gp2p bpi2p gp2p dc 0 ac 0
+Vb_gp2n bpi2n gp2n dc 0 ac 0
+Ij_gp2p 0 gp2p dc 0 ac 0
+Ij_gp2n 0 gp2n dc 0 ac 0
 
 * CMFB control holds
 * The frozen CMFB leaves its control node without a DC path. Each is held through 500 Mohm at the
@@ -207,7 +246,7 @@ set wr_vecnames
 * Loop kinds: name, mode, amplifier-side net (stage number, then p or n for a pair, appended),
 * first and last stage. dm drives a P/N pair in antiphase, cm drives it in phase and single
 * drives one point. Every kind gives a loop file pm_s<stage>_<name>.txt per stage.
-set kinds = ( dm dm o 1 6 cm single cmo 1 6 )
+set kinds = ( dm dm o 1 6 cm single cmo 1 6 bndm dm gn 1 6 bncm cm gn 1 6 bpdm dm gp 1 2 bpcm cm gp 1 2 )
 
 setplot const
 let hold = vector(7)*0 + 0.6

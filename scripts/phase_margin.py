@@ -6,12 +6,12 @@ import sys
 
 # every loop the pm deck must write, by stage
 LOOPS = (
-    "s1_dm", "s1_cm",
-    "s2_dm", "s2_cm",
-    "s3_dm", "s3_cm",
-    "s4_dm", "s4_cm",
-    "s5_dm", "s5_cm",
-    "s6_dm", "s6_cm",
+    "s1_dm", "s1_cm", "s1_bndm", "s1_bncm", "s1_bpdm", "s1_bpcm",
+    "s2_dm", "s2_cm", "s2_bndm", "s2_bncm", "s2_bpdm", "s2_bpcm",
+    "s3_dm", "s3_cm", "s3_bndm", "s3_bncm",
+    "s4_dm", "s4_cm", "s4_bndm", "s4_bncm",
+    "s5_dm", "s5_cm", "s5_bndm", "s5_bncm",
+    "s6_dm", "s6_cm", "s6_bndm", "s6_bncm",
 )
 COLUMNS = ("frequency", "tv_re", "tv_im", "ti_re", "ti_im")
 
