@@ -1,4 +1,4 @@
-* fa_dummy: one mdac_fa input as the driving stage sees it, the load of stage 6
+* fa_dummy: one mdac_fa input, as the stage that drives it sees it
 .subckt fa_dummy INP INN VCMI PS PSB PSE PSEB VDDA VSS
 
 * input lines
@@ -7,11 +7,13 @@ CwINP INP VSS 8f
 CwINN INN VSS 8f
 
 * sampling switches
-* mdac_fa sizes its three input switches (Cf, Cq, Cz) in proportion to their capacitors, so the
-* three branches share one time constant and load the driver like one switch of the summed
-* width and finger count into the summed capacitance. One switch a side stands for the three.
-XSip INP bp PS PSB VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=3 ngp=5
-XSin INN bn PS PSB VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=3 ngp=5
+* mdac_fa sizes its three input switches (Cf, Cq, Cz) about in proportion to their capacitors,
+* so the three branches have about one time constant and load the driver like one switch of
+* the summed width into the summed capacitance. One switch a side stands for the three. One
+* NMOS and two PMOS fingers keep the diffusion area of the three, where three and five fingers
+* would share diffusions and lose 4 % of the input capacitance.
+XSip INP bp PS PSB VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=1 ngp=2
+XSin INN bn PS PSB VDDA VSS tgate wn=10.5u wp=32u l=0.2u ngn=1 ngp=2
 
 * capacitors, Cf + Cq + Cz = 8 Cq a side, in mdac_fa's own units
 XCp1 tp bp cap_cmim w=2.85u l=2.85u
@@ -30,6 +32,13 @@ XCn5 tn bn cap_cmim w=2.85u l=2.85u
 XCn6 tn bn cap_cmim w=2.85u l=2.85u
 XCn7 tn bn cap_cmim w=2.85u l=2.85u
 XCn8 tn bn cap_cmim w=2.85u l=2.85u
+
+* bottom-plate load
+* mdac_fa's feedback switch and DAC devices hang on its bottom plates and are off while it
+* samples. One off gate a side stands for them. Its size makes the dummy with two comparators
+* present 160 fF a side (tt, AC, sampling), an mdac_fa input's 152 fF plus the wire load here.
+XSjp bp VCMI VSS VDDA VDDA VSS tgate wn=30u wp=48u l=0.2u ngn=1 ngp=4
+XSjn bn VCMI VSS VDDA VDDA VSS tgate wn=30u wp=48u l=0.2u ngn=1 ngp=4
 
 * top plates to VCMI, as mdac_fa's summing-node switches
 * Each side keeps its own switch. One shared switch would put a differential virtual ground on
