@@ -29,31 +29,64 @@ Vpd pd 0 0
 
 * clocks, bias, references as in cocado_core
 Xclk clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se clkd vdda 0 clockgen
-Xbias ibias pd vbn vbnc vbpc vbp vdda 0 bias
-Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vcmi vdda 0 ladder
+Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
+Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
 * S1, S2 as its load, and one flip-around stage input as the load of S2
-Xs1 inp inn o1p o1n o1p o1n cm1 cm1 refp refn refp refn vcm vcmi t20 t12
-+ p1 p1b p1e p1eb p2 p2b p2d p2db so vbn vbnc vbpc vbp pd dh1 dl1 vdda 0 mdac_ug
-Xs2 o1p o1n o2p o2n o2p o2n cm2 cm2 refp refn vcm vcm vcm vcmi t18 t14
-+ p2 p2b p2e p2eb p1 p1b p1d p1db se vbn vbnc vbpc vbp pd dh2 dl2 vdda 0 mdac_ug
+Xs1 inp inn o1p o1n o1p o1n cm1 cm1 gn1p gn1n gn1p gn1n gp1p gp1n gp1p gp1n
++ refp refn refp refn vcm vcmi t20 t12 p1 p1b p1e p1eb p2 p2b p2d p2db so
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh1 dl1 vdda 0 mdac_ug
+Xs2 o1p o1n o2p o2n o2p o2n cm2 cm2 gn2p gn2n gn2p gn2n gp2p gp2n gp2p gp2n
++ refp refn vcm vcm vcm vcmi t18 t14 p2 p2b p2e p2eb p1 p1b p1d p1db se
++ vbn vbp vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc pd dh2 dl2 vdda 0 mdac_ug
 Xdummy o2p o2n vcmi p1 p1b p1e p1eb vdda 0 fa_dummy
 
 * presets
 * The run starts from these levels (uic) instead of an operating point, which converged only by
 * ngspice's transient fallback and could leave latches metastable. Every other node starts at
-* zero. The bias, ladder and clocks come up within the first clock, and the outputs' common
-* mode is within 5 mV of its settled level by the end of the lead-in at every corner.
+* zero. The ladder and clocks come up within the first clock, and the outputs' common mode is
+* within 5 mV of its settled level by the end of the lead-in at every corner.
 
-* CMFB capacitors, control nodes and stage outputs at their nominal levels
-.ic v(cm1)=0.64 v(xs1.xf.tp)=0.64 v(xs1.xf.tn)=0.64
-+ v(xs1.xf.bp)=0.6 v(xs1.xf.bn)=0.6 v(o1p)=0.6 v(o1n)=0.6
-.ic v(cm2)=0.64 v(xs2.xf.tp)=0.64 v(xs2.xf.tn)=0.64
-+ v(xs2.xf.bp)=0.6 v(xs2.xf.bn)=0.6 v(o2p)=0.6 v(o2n)=0.6
-
-* summing nodes at VCMI
-.ic v(xs1.sump)=0.63 v(xs1.sumn)=0.63 v(xs2.sump)=0.63 v(xs2.sumn)=0.63
-+ v(xdummy.tp)=0.63 v(xdummy.tn)=0.63
+* Preset: every bias line, OTA, booster and CMFB node at its nominal level, from ota_ac
+* operating points at ss, tt and ff, linear in the supply between them
+.param level_vbn={0.321-0.538*(vdd-1.2)}
+.param level_vbpc={0.444+1.542*(vdd-1.2)}
+.param level_vbp={0.659+1.462*(vdd-1.2)}
+.param level_vcmi={0.559-0.592*(vdd-1.2)}
+.param level_vsetn={0.305-0.113*(vdd-1.2)}
+.param level_vbbp={0.613+1.425*(vdd-1.2)}
+.param level_vbbns={0.440-0.613*(vdd-1.2)}
+.param level_vbbnc={0.565-0.646*(vdd-1.2)}
+.param level_vsetp={0.996+1.104*(vdd-1.2)}
+.param level_vbbn={0.455-0.329*(vdd-1.2)}
+.param level_vbbps={0.632+1.508*(vdd-1.2)}
+.param level_vbbpc={0.494+1.587*(vdd-1.2)}
+.param level_tail={0.127-0.038*(vdd-1.2)}
+.param level_ns={0.286-0.087*(vdd-1.2)}
+.param level_ng={0.689-0.621*(vdd-1.2)}
+.param level_ps={1.010+1.113*(vdd-1.2)}
+.param level_pg={0.446+1.608*(vdd-1.2)}
+.param level_cmi={0.659+1.442*(vdd-1.2)}
+.param level_bntail={0.833-0.371*(vdd-1.2)}
+.param level_bnf={0.185-0.058*(vdd-1.2)}
+.param level_bptail={0.617+1.550*(vdd-1.2)}
+.param level_bpf={1.021+1.075*(vdd-1.2)}
+.ic v(vbn)={level_vbn} v(vbpc)={level_vbpc} v(vbp)={level_vbp} v(vcmi)={level_vcmi}
++ v(vsetn)={level_vsetn} v(vbbp)={level_vbbp} v(vbbns)={level_vbbns} v(vbbnc)={level_vbbnc}
++ v(vsetp)={level_vsetp} v(vbbn)={level_vbbn} v(vbbps)={level_vbbps} v(vbbpc)={level_vbbpc}
+.ic v(xs1.sump)={level_vcmi} v(xs1.sumn)={level_vcmi} v(o1p)=0.6 v(o1n)=0.6 v(cm1)={level_cmi}
++ v(xs1.xf.tp)={level_vbp} v(xs1.xf.tn)={level_vbp} v(xs1.xf.bp)=0.6 v(xs1.xf.bn)=0.6
++ v(xs1.xa.tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns} v(gn1p)={level_ng}
++ v(gn1n)={level_ng} v(xs1.psp)={level_ps} v(xs1.psn)={level_ps} v(xs1.xbn.tail)={level_bntail}
++ v(xs1.xbn.fp)={level_bnf} v(xs1.xbn.fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
++ v(xs1.xbp.tail)={level_bptail} v(xs1.xbp.fp)={level_bpf} v(xs1.xbp.fn)={level_bpf}
+.ic v(xs2.sump)={level_vcmi} v(xs2.sumn)={level_vcmi} v(o2p)=0.6 v(o2n)=0.6 v(cm2)={level_cmi}
++ v(xs2.xf.tp)={level_vbp} v(xs2.xf.tn)={level_vbp} v(xs2.xf.bp)=0.6 v(xs2.xf.bn)=0.6
++ v(xs2.xa.tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns} v(gn2p)={level_ng}
++ v(gn2n)={level_ng} v(xs2.psp)={level_ps} v(xs2.psn)={level_ps} v(xs2.xbn.tail)={level_bntail}
++ v(xs2.xbn.fp)={level_bnf} v(xs2.xbn.fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
++ v(xs2.xbp.tail)={level_bptail} v(xs2.xbp.fp)={level_bpf} v(xs2.xbp.fn)={level_bpf}
+.ic v(xdummy.tp)={level_vcmi} v(xdummy.tn)={level_vcmi}
 
 * comparators in reset with D = -1 held, which the first level gives
 .ic v(dh1)=0 v(xs1.dhb)={vdd} v(dl1)=0 v(xs1.dlb)={vdd}
