@@ -14,6 +14,11 @@ COLUMNS = ["p1e", "p2e", "inp", "inn", "refp", "refn", "o1p", "o1n", "dh1", "dl1
 LEVELS = 12
 SPAN = 0.5
 
+# Every level is read this long before the edge that ends its phase. The early phases' edges
+# kick the input pins and the stage output through the switches by up to 2 mV, and the
+# mid-level crossing falls inside that kick.
+LEAD = 0.5e-9
+
 
 def decision(high, low):
     """D of a comparator pair, the DH=1 DL=0 bubble read as 0."""
@@ -36,11 +41,11 @@ def samples(table):
     def at(name, when):
         return np.interp(when, time, table[name])
 
-    vin = at("inp", start) - at("inn", start)
-    vref = at("refp", start) - at("refn", start)
+    vin = at("inp", start - LEAD) - at("inn", start - LEAD)
+    vref = at("refp", start - LEAD) - at("refn", start - LEAD)
     d = decision(at("dh1", end) > level, at("dl1", end) > level)
-    vout = at("o1p", end) - at("o1n", end)
-    sum_cm = 0.5 * (at("sump", start) + at("sumn", start))
+    vout = at("o1p", end - LEAD) - at("o1n", end - LEAD)
+    sum_cm = 0.5 * (at("sump", start - LEAD) + at("sumn", start - LEAD))
     return vin, vref, d, vout, sum_cm
 
 

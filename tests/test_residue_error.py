@@ -17,7 +17,7 @@ def ideal_d(vin):
 
 
 def write_residue(folder, errors, common_modes=None, lead=(0.3, -0.3), d_sign=1, drop=None,
-                  clocks=15):
+                  clocks=15, kick=0.0):
     """Two lead-in samples with large errors, then the staircase; errors and modes per level."""
     vins = list(lead) + LEVELS
     errors = [0.05, -0.05] + list(errors)
@@ -40,6 +40,10 @@ def write_residue(folder, errors, common_modes=None, lead=(0.3, -0.3), d_sign=1,
     for k, (start, end) in enumerate(zip(starts, ends)):
         vout[(time > start + 3e-9) & (time < end + 0.5e-9)] = residue[k]
         cm[(time > start - 10e-9) & (time < start + 1e-9)] = modes[k]
+    # a kick of the given size on the input pins and the output at every sampling-phase edge
+    near_edge = np.abs(np.mod(time - starts[0] + 0.1e-9, PERIOD / 2) - 0.1e-9) < 0.2e-9
+    vin = vin + kick * near_edge
+    vout = vout - kick * near_edge
     p1e = np.where(np.mod(time - PERIOD / 2, PERIOD) < PERIOD / 2 - 0.5e-9, VDD, 0.0)
     p1e[time < PERIOD / 2] = 0.0
     p2e = np.where(np.mod(time, PERIOD) < PERIOD / 2 - 0.5e-9, VDD, 0.0)
@@ -72,6 +76,12 @@ def test_worst_error_in_either_place_and_sign(tmp_path, where, value):
     errors[where] = value
     write_residue(tmp_path, errors)
     assert figures(run_script("residue_error.py", tmp_path))["error_pct"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_edge_kicks_stay_out_of_the_figure(tmp_path):
+    errors = [0.2e-3, -0.3e-3] * 6
+    write_residue(tmp_path, errors, kick=5e-3)
+    assert figures(run_script("residue_error.py", tmp_path))["error_pct"] == pytest.approx(0.06, abs=1e-3)
 
 
 def test_flipped_decision_sign_is_caught(tmp_path):
