@@ -226,3 +226,15 @@ reltol = 1e-3 that the sndr, sndr40 and wake benches use. It took 29.2 minutes o
 stayed at 48.79 dB (48.792 against 48.791) and SFDR moved from 58.13 to 56.64 dB, because the
 largest spur is made of a few codes. The CI figure therefore carries about 0.01 dB of solver
 error in SNDR and about 1.5 dB in SFDR, which no row judges.
+
+## Residue read inside the switches' kick
+
+With the boosted OTA the residue bench gave 0.38 % at tt, 27 °C, with errors that grew with
+the input (1.9 mV at -500 mV, -1.4 mV at +500 mV). A rerun that saved the capacitor plates and
+summing nodes showed a stage that had settled to within 0.1 mV of Vin - D·Vref/2 two nanoseconds
+before the end of amplification. The script read Vin and Vout at the mid-level crossings of the
+early phases, which fall inside the kick that those edges put on the input pins (0.7 mV) and
+on the stage output through stage 2's sampling switches (1.1 mV). The script now reads every
+level 0.5 ns before those edges, where the input and output are still, and the same run gives
+0.031 %. Leads of 0.3 to 2 ns gave 0.031 % too. The first cut's residue figures were read the
+same way and so carry up to about 0.4 % of this error.
