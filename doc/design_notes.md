@@ -236,5 +236,5 @@ before the end of amplification. The script read Vin and Vout at the mid-level c
 early phases, which fall inside the kick that those edges put on the input pins (0.7 mV) and
 on the stage output through stage 2's sampling switches (1.1 mV). The script now reads every
 level 0.5 ns before those edges, where the input and output are still, and the same run gives
-0.031 %. Leads of 0.3 to 2 ns gave 0.031 % too. The first cut's residue figures were read the
-same way and so carry up to about 0.4 % of this error.
+0.031 %. Leads of 0.3 to 2 ns gave 0.031 % too. The first cut's residue figures were read at
+the crossings as well.
