@@ -60,15 +60,17 @@ XMas3 as2 DLB b1an VSS sg13_lv_nmos w=4u l=0.5u
 XMas4 as1 DHB as4 VSS sg13_lv_nmos w=4u l=0.5u
 XMas5 as4 DL b1an VSS sg13_lv_nmos w=4u l=0.5u
 
+* The NMOS chains to REFBN are 0.5 um long, because in stage 2 REFBN is VCM. A 0.13 um NMOS
+* passes 0.6 V with about 140 kohm at ss, 0 C, which left stage 2's residue 8.9 mV short there.
 XMbup1 b1bp PADB bu1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbup2 bu1 DHB bu2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbup3 bu2 DLB REFBP VDDA sg13_lv_pmos w=8u l=0.13u
-XMbnd1 b1bn PAD bd1 VSS sg13_lv_nmos w=4u l=0.13u
-XMbnd2 bd1 DH bd2 VSS sg13_lv_nmos w=4u l=0.13u
-XMbnd3 bd2 DL REFBN VSS sg13_lv_nmos w=4u l=0.13u
-XMbpd1 b1bp PAD be1 VSS sg13_lv_nmos w=4u l=0.13u
-XMbpd2 be1 DHB be2 VSS sg13_lv_nmos w=4u l=0.13u
-XMbpd3 be2 DLB REFBN VSS sg13_lv_nmos w=4u l=0.13u
+XMbnd1 b1bn PAD bd1 VSS sg13_lv_nmos w=8u l=0.5u
+XMbnd2 bd1 DH bd2 VSS sg13_lv_nmos w=8u l=0.5u
+XMbnd3 bd2 DL REFBN VSS sg13_lv_nmos w=8u l=0.5u
+XMbpd1 b1bp PAD be1 VSS sg13_lv_nmos w=8u l=0.5u
+XMbpd2 be1 DHB be2 VSS sg13_lv_nmos w=8u l=0.5u
+XMbpd3 be2 DLB REFBN VSS sg13_lv_nmos w=8u l=0.5u
 XMbnu1 b1bn PADB bv1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbnu2 bv1 DH bv2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbnu3 bv2 DL REFBP VDDA sg13_lv_pmos w=8u l=0.13u
