@@ -238,3 +238,16 @@ on the stage output through stage 2's sampling switches (1.1 mV). The script now
 level 0.5 ns before those edges, where the input and output are still, and the same run gives
 0.031 %. Leads of 0.3 to 2 ns gave 0.031 % too. The first cut's residue figures were read at
 the crossings as well.
+
+## Stage 2's C1b missed VCM at the slow corner
+
+At ss the sndr run gave 39.6 dB and the wake run settled at code 171 for an input whose code is
+174, while tt and ff gave 48.8 and 48.2 dB. A 20-clock wake run at ss with every stage output
+saved put the whole error in stage 2: its residue was 8.9 mV short for D = -1, and every other
+stage was within 1.3 mV of its transfer. Stage 2 wires C1b's reference ports to VCM, so the
+NMOS chain that takes C1b's P plate to REFBN passes 0.6 V. A 0.13 um NMOS does that with about
+140 kohm at ss, 0 °C and 1.08 V (operating point, 4 um wide), and three in series could not
+move the plate in the settling window, while the gate kick of PAD pushed it the wrong way. The
+six NMOS of the two chains to REFBN are now 8/0.5 um, which conduct with about 3 kohm each
+there thanks to the kit's reverse short-channel effect. The same 20-clock run then gave stage 2
+within 0.14 mV.
