@@ -248,6 +248,6 @@ stage was within 1.3 mV of its transfer. Stage 2 wires C1b's reference ports to 
 NMOS chain that takes C1b's P plate to REFBN passes 0.6 V. A 0.13 um NMOS does that with about
 140 kohm at ss, 0 °C and 1.08 V (operating point, 4 um wide), and three in series could not
 move the plate in the settling window, while the gate kick of PAD pushed it the wrong way. The
-six NMOS of the two chains to REFBN are now 8/0.5 um, which conduct with about 3 kohm each
-there thanks to the kit's reverse short-channel effect. The same 20-clock run then gave stage 2
+six NMOS of the two chains to REFBN are now 8/0.5 um. At 4 um wide a 0.5 um device gave
+6.2 kohm in the same operating point, because of the kit's reverse short-channel effect. The same 20-clock run then gave stage 2
 within 0.14 mV.
