@@ -1,10 +1,16 @@
 * clockgen: phase timing, PD gating and supply current with the switch loads
 Vdd vdda 0 {vdd}
 
-* CLK rises at 5 ns and every 50 ns after. PD falls while CLK is high and rises while it is low.
+* The direct Newton pass of the operating point can blow up to NaN here, and gmin stepping then
+* starts from that state, so we go straight to gmin stepping.
+.option noopiter
+
+* CLK rises at 5 ns and every 50 ns after. PD rises and falls once while CLK is high and once
+* while it is low, and stays high from 440 ns.
 Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
 Rclk clk_src clk 50
-Vpd pd_src 0 pwl(0 {vdd} 112n {vdd} 112.2n 0 340n 0 340.2n {vdd})
+Vpd pd_src 0 pwl(0 0 15n 0 15.2n {vdd} 112n {vdd} 112.2n 0 340n 0 340.2n {vdd} 392n {vdd} 392.2n 0
++ 440n 0 440.2n {vdd})
 Rpd pd_src pd 50
 
 Xdut clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se clkd vdda 0 clockgen
@@ -28,9 +34,26 @@ XLso so 0 cap_cmim w=9.9u l=9.9u
 XLse se 0 cap_cmim w=9.9u l=9.9u
 XLclkd clkd 0 cap_cmim w=5.7u l=5.7u
 
+* two more clockgens on their own supplies, with PD high from the start: one with CLK running and
+* one with CLK held low, for the PD current with and without the clock. Both start parked at the
+* DC point of power-down, where the stack nodes that only leakage moves are already settled.
+Vclk3 clk3_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
+Rclk3 clk3_src clk3 50
+Vpd3 pd3_src 0 {vdd}
+Rpd3 pd3_src pd3 50
+Vdd3 vdda3 0 {vdd}
+Xpd clk3 pd3 r1 r1b r1e r1eb r1d r1db r2 r2b r2e r2eb r2d r2db rso rse rclkd vdda3 0 clockgen
+Rclk4 0 clk4 50
+Vdd4 vdda4 0 {vdd}
+Xstill clk4 pd3 s1 s1b s1e s1eb s1d s1db s2 s2b s2e s2eb s2d s2db sso sse sclkd vdda4 0 clockgen
+.nodeset v(xpd.run)=0 v(xpd.runb)={vdd} v(xpd.pdb)={vdd} v(xpd.sb)=0
+.nodeset v(xstill.run)=0 v(xstill.runb)={vdd} v(xstill.pdb)={vdd} v(xstill.sb)=0
+
 .control
-save v(clk) v(vdda) v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(p2e) v(p2eb) v(p2d) v(p2db) v(so) v(se) v(clkd) i(vdd)
-tran 50p 451n
+save v(clk) v(vdda) v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(p2e) v(p2eb) v(p2d) v(p2db)
++ v(so) v(se) v(clkd) v(r1) v(r2) v(s1) v(s2) i(vdd) i(vdd3) i(vdd4) i(vclk3)
+* The 1 ns step cap leaves the edge times within 1 ps of a 50 ps cap.
+tran 1n 1.5u
 let half = v(vdda)[0]/2
 let low = 0.1*v(vdda)[0]
 let high = 0.9*v(vdda)[0]
@@ -157,35 +180,84 @@ let p2b_edge_ps = 1e12*p2b_edge
 echo "p1b_edge_ps = $&p1b_edge_ps"
 echo "p2b_edge_ps = $&p2b_edge_ps"
 
-* supply current over two running periods and in PD with the clock running
+* supply current over two running periods
 meas tran supply_run avg i(vdd) from=205n to=305n
-meas tran supply_pd avg i(vdd) from=400n to=450n
 let supply_ma = -1e3*supply_run
-let pd_supply_ua = -1e6*supply_pd
 echo "supply_ma = $&supply_ma"
-echo "pd_supply_ua = $&pd_supply_ua"
 
-* PD gating: no runt on wake, the phi2 under way finishes, everything parked in PD
-meas tran wake_p1_max max v(p1) from=112n to=150n
+* PD current with CLK running, from two successive 0.5 us windows, and with CLK held low
+meas tran supply_pd_early avg i(vdd3) from=0.5u to=1u
+meas tran supply_pd avg i(vdd3) from=1u to=1.5u
+meas tran supply_still avg i(vdd4) from=1u to=1.5u
+let pd_supply_ua = -1e6*supply_pd
+let window_change_pct = 100*(supply_pd - supply_pd_early)/supply_pd
+let pd_static_ua = -1e6*supply_still
+let pd_clock_ua = pd_supply_ua - pd_static_ua
+echo "pd_supply_ua = $&pd_supply_ua"
+echo "window_change_pct = $&window_change_pct"
+echo "pd_static_ua = $&pd_static_ua"
+echo "pd_clock_ua = $&pd_clock_ua"
+
+* CLK input: the charge that one rising edge takes from the clock source in PD, and the current
+* that the source spends on it
+meas tran clock_charge integ i(vclk3) from=1004.9n to=1007n
+let clock_input_ff = -1e15*clock_charge/v(vdda)[0]
+let clock_pin_ua = -1e6*clock_charge/50n
+echo "clock_input_ff = $&clock_input_ff"
+echo "clock_pin_ua = $&clock_pin_ua"
+
+* both PD instances parked throughout
+let parked_pd = v(r1) + v(r2) + v(s1) + v(s2)
+meas tran parked_pd_v max parked_pd from=1n to=1.5u
+echo "parked_pd_v = $&parked_pd_v"
+
+* PD gating: the phase under way finishes, the first phase after a wake is whole, and nothing
+* moves while parked or before that first phase
+meas tran sleep_p1_rise when v(p1)=$&half rise=1
+meas tran sleep_p1_fall when v(p1)=$&half fall=1
+meas tran sleep_p2_rise when v(p2)=$&half rise=1
+meas tran sleep_p2_fall when v(p2)=$&half fall=1
 meas tran first_p1_rise when v(p1)=$&half rise=1 td=112n
 meas tran first_p1_fall when v(p1)=$&half fall=1 td=112n
 meas tran last_p2_rise when v(p2)=$&half rise=1 td=320n
 meas tran last_p2_fall when v(p2)=$&half fall=1 td=320n
+meas tran low_p1_rise when v(p1)=$&half rise=1 td=392n
+meas tran low_p1_fall when v(p1)=$&half fall=1 td=392n
+meas tran final_p2_rise when v(p2)=$&half rise=1 td=420n
+meas tran final_p2_fall when v(p2)=$&half fall=1 td=420n
+let sleep_p1_ns = 1e9*(sleep_p1_fall - sleep_p1_rise)
+let sleep_p2_ns = 1e9*(sleep_p2_fall - sleep_p2_rise)
 let first_p1_ns = 1e9*(first_p1_fall - first_p1_rise)
 let last_p2_ns = 1e9*(last_p2_fall - last_p2_rise)
+let first_p1_low_ns = 1e9*(low_p1_fall - low_p1_rise)
+let final_p2_ns = 1e9*(final_p2_fall - final_p2_rise)
+let normal_p1_ns = 1e9*(p1_fall_next - p1_rise)
 let normal_p2_ns = 1e9*(p2_fall - p2_rise)
+echo "normal_p1_ns = $&normal_p1_ns"
 echo "normal_p2_ns = $&normal_p2_ns"
+echo "sleep_p1_ns = $&sleep_p1_ns"
+echo "sleep_p2_ns = $&sleep_p2_ns"
 echo "first_p1_ns = $&first_p1_ns"
 echo "last_p2_ns = $&last_p2_ns"
+echo "first_p1_low_ns = $&first_p1_low_ns"
+echo "final_p2_ns = $&final_p2_ns"
 let parked_high = v(p1) + v(p1e) + v(p1d) + v(p2) + v(p2e) + v(p2d) + v(so) + v(se) + v(clkd)
 let parked_low = 6*v(vdda) - v(p1b) - v(p1eb) - v(p1db) - v(p2b) - v(p2eb) - v(p2db)
-meas tran pd_high_sum max parked_high from=360n to=450n
-meas tran pd_low_sum max parked_low from=360n to=450n
-let pd_stray_v = pd_high_sum
-if pd_low_sum > pd_stray_v
-  let pd_stray_v = pd_low_sum
-end
+meas tran stray_high_a max parked_high from=85n to=110n
+meas tran stray_high_d max parked_high from=490n to=1.5u
+meas tran stray_low_a max parked_low from=85n to=110n
+meas tran stray_low_d max parked_low from=490n to=1.5u
+
+* SE is high through every phi1, so it may rise as soon as PD falls.
+let waking_high = parked_high - v(se)
+meas tran stray_high_b max waking_high from=112.5n to=150n
+meas tran stray_high_c max waking_high from=392.5n to=404n
+meas tran stray_low_b max parked_low from=112.5n to=150n
+meas tran stray_low_c max parked_low from=392.5n to=404n
+let pd_stray_v = max(vecmax(stray_high_a), vecmax(stray_high_b))
+let pd_stray_v = max(pd_stray_v, max(vecmax(stray_high_c), vecmax(stray_high_d)))
+let pd_stray_v = max(pd_stray_v, max(vecmax(stray_low_a), vecmax(stray_low_b)))
+let pd_stray_v = max(pd_stray_v, max(vecmax(stray_low_c), vecmax(stray_low_d)))
 echo "pd_stray_v = $&pd_stray_v"
-echo "wake_runt_v = $&wake_p1_max"
 .endc
 .end
