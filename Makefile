@@ -38,15 +38,18 @@ build/cocado_logic_gates_tb.vvp: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/
 
 build/cocado_logic_syn.v: build/cocado_logic.json
 
-# kit-cell netlist for the pd bench; abc hangs under a long TMPDIR
+# kit-cell netlist for the pd bench; abc hangs under a long TMPDIR. opt_merge after dfflibmap
+# and abc leaves one clock inverter for all falling-edge flip-flops instead of one each.
 netlist: build/cocado_logic_cells.spice
 
-build/cocado_logic.json: $(LOGIC)
+build/cocado_logic.json: $(LOGIC) Makefile
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/cocado_logic_yosys.log -p "read_slang $<; \
 	  synth -top cocado_logic -flatten; \
 	  dfflibmap -liberty $(LIBERTY); \
+	  opt_merge; \
 	  abc -liberty $(LIBERTY); \
+	  opt_merge; \
 	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	  opt_clean -purge; \
 	  tee -o build/cocado_logic_stat.txt stat -liberty $(LIBERTY); \

@@ -1,13 +1,12 @@
 // Cocado alignment, correction and wake-up logic.
 //
-// Each stage's decision pair is captured 25 ns after its strobe (odd stages and the flash on the
-// rising edge of clkd, even stages on the falling edge) and delayed until all seven decisions of
-// one sample meet, so the code of an input sampled at a CLK fall is registered on the fifth rising
-// clkd edge after it, 4.5 clock periods later. PD resets every flip-flop at once, the reset is
-// released on clkd, and valid rises after the 32nd clock after PD falls. The wake counter holds
-// at its final value and wraps from any state above it, so it can't lock out when the supplies
-// come up with PD low, but valid may then rise before the analog part has settled, which is why
-// PD must be held high for at least two CLK periods after the supplies are up.
+// Each comparator latch holds its decision for a whole period, so the corrected code is built in
+// Horner form down the pipeline: with a = D + 1, the partial sum 2 * sum(k-1) + a_k is registered
+// on the clkd edge mid-way through stage k's decision, and code = 2 * sum(6) + F is registered on
+// the fourth rising clkd edge after the sample, 3.5 clock periods later. PD resets every flip-flop
+// at once, and valid rises after the 32nd clock after PD falls. The wake counter wraps from any
+// state above its final value, so a power-up with PD low can't lock it out, but PD must then be
+// held high for two CLK periods before valid means that the analog part has settled.
 module cocado_logic (
     input  logic       clkd,
     input  logic       pd,
@@ -37,67 +36,42 @@ module cocado_logic (
 
   assign reset = ~sync[1];
 
-  // capture
-  logic [1:0] odd1, odd3, odd5;
-  logic [1:0] even2, even4, even6;
-  logic [2:0] flash_q;
+  // partial sums, stage 1 alone and then one stage more on each edge
+  // The datapath needs no reset, but a kit flip-flop leaks least in its reset state (11.9 nA
+  // against up to 18 nA holding a one, ff, 70 C) and the reset pin costs no cell.
+  logic [1:0] sum1;
+  logic [2:0] sum2;
+  logic [3:0] sum3;
+  logic [4:0] sum4;
+  logic [5:0] sum5;
+  logic [6:0] sum6;
 
   always_ff @(posedge clkd or posedge reset)
     if (reset) begin
-      odd1 <= '0;
-      odd3 <= '0;
-      odd5 <= '0;
+      sum1 <= '0;
+      sum3 <= '0;
+      sum5 <= '0;
     end else begin
-      odd1 <= level(dh[1], dl[1]);
-      odd3 <= level(dh[3], dl[3]);
-      odd5 <= level(dh[5], dl[5]);
+      sum1 <= level(dh[1], dl[1]);
+      sum3 <= {sum2, 1'b0} + level(dh[3], dl[3]);
+      sum5 <= {sum4, 1'b0} + level(dh[5], dl[5]);
     end
 
   always_ff @(negedge clkd or posedge reset)
     if (reset) begin
-      even2 <= '0;
-      even4 <= '0;
-      even6 <= '0;
+      sum2 <= '0;
+      sum4 <= '0;
+      sum6 <= '0;
     end else begin
-      even2 <= level(dh[2], dl[2]);
-      even4 <= level(dh[4], dl[4]);
-      even6 <= level(dh[6], dl[6]);
+      sum2 <= {sum1, 1'b0} + level(dh[2], dl[2]);
+      sum4 <= {sum3, 1'b0} + level(dh[4], dl[4]);
+      sum6 <= {sum5, 1'b0} + level(dh[6], dl[6]);
     end
 
-  // alignment to the flash capture, oldest pair in the top bits
-  logic [5:0] s1, s2;
-  logic [3:0] s3, s4;
-  logic [1:0] s5, s6;
-
-  always_ff @(posedge clkd or posedge reset)
-    if (reset) begin
-      s1 <= '0;
-      s2 <= '0;
-      s3 <= '0;
-      s4 <= '0;
-      s5 <= '0;
-      s6 <= '0;
-      flash_q <= '0;
-    end else begin
-      s1 <= {s1[3:0], odd1};
-      s2 <= {s2[3:0], even2};
-      s3 <= {s3[1:0], odd3};
-      s4 <= {s4[1:0], even4};
-      s5 <= odd5;
-      s6 <= even6;
-      flash_q <= flash;
-    end
-
-  // redundant add, in D + 1 so that the offset of 126 cancels
-  logic [7:0] sum;
-
-  assign sum = {s1[5:4], 6'b0} + {1'b0, s2[5:4], 5'b0} + {2'b0, s3[3:2], 4'b0}
-             + {3'b0, s4[3:2], 3'b0} + {4'b0, s5, 2'b0} + {5'b0, s6, 1'b0}
-             + {7'b0, flash_q[0]} + {7'b0, flash_q[1]} + {7'b0, flash_q[2]};
-
+  // code = 2 * sum6 + F, where F counts the flash outputs that are high
   always_ff @(posedge clkd or posedge reset)
     if (reset) code <= '0;
-    else code <= sum;
+    else code <= {sum6, 1'b0} + flash[0] + flash[1] + flash[2];
 
   // wake counter
   logic [WakeWidth-1:0] count;

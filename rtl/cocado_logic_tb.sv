@@ -5,7 +5,7 @@ module cocado_logic_tb;
 
   localparam real Period = 50.0;
   localparam real StrobeDelay = 2.0;
-  localparam int Latency = 4;  // falls from the sample to the one before its code edge
+  localparam int Latency = 3;  // falls from the sample to the one before its code edge
   localparam int RandomSamples = 400;
   localparam int RampSamples = 600;
   localparam int Samples = RandomSamples + RampSamples;

@@ -12,9 +12,9 @@ from waveforms import TableError, crossings, fail, midlevel, read_code, read_tab
 PINS = "sndr_pins.txt"
 COLUMNS = ["clk", *[f"d{bit}" for bit in range(8)]]
 
-# The code of the sample taken at CLK fall n is registered 4.5 periods later, so it is read at
-# fall n + 5, mid-way between the rising edges where D changes.
-LATENCY_FALLS = 5
+# The code of the sample taken at CLK fall n is registered 3.5 periods later, so it is read at
+# fall n + 4, mid-way between the rising edges where D changes.
+LATENCY_FALLS = 4
 SKIPPED_SAMPLES = 6
 RECORD = 64
 SIGNAL_BIN = 13

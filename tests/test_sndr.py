@@ -83,12 +83,12 @@ def test_record_starts_after_latency_and_six_samples(tmp_path, period):
     # the code after rising edge k (from 0) is k, so the record shows which edges were read
     write_run(tmp_path, np.arange(100) % 256, period=period)
     table = sndr.read_table(os.path.join(tmp_path, "sndr_pins.txt"), sndr.COLUMNS)
-    assert list(sndr.record_codes(table)) == list(range(11, 75))
+    assert list(sndr.record_codes(table)) == list(range(10, 74))
 
 
 def test_whole_script_on_a_quantised_sine(tmp_path):
     codes = np.zeros(100, dtype=int)
-    codes[11:75] = quantised_sine(0.3)
+    codes[10:74] = quantised_sine(0.3)
     write_run(tmp_path, codes)
     result = run_script("sndr.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -116,7 +116,7 @@ def test_short_run_fails(tmp_path):
     write_run(tmp_path, np.arange(100), clocks=60)
     result = run_script("sndr.py", tmp_path)
     assert result.returncode != 0
-    assert "the record needs 75" in result.stderr
+    assert "the record needs 74" in result.stderr
 
 
 def test_missing_bit_fails(tmp_path):

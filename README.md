@@ -62,7 +62,7 @@ two unity-gain stages (doc/design_notes.md has the three attempts and the next s
 |---|---|
 | MOSFETs in the analog part (`make count`) | 872 (S1, S2 134 each; S3 to S6 110 each; flash 66; clockgen 74; bias 16; ladder 4; S6 dummy 4) |
 | Logic, synthesised on sg13g2_stdcell | 118 cells, 55 flip-flops, 3,351 µm² |
-| Latency | the code of a sample taken at a CLK fall is on D after the 5th rising CLKD edge that follows |
+| Latency | the code of a sample taken at a CLK fall is on D after the 4th rising CLKD edge that follows |
 | VALID | high after the 32nd clock after PD falls |
 
 CPU time of each bench, one core each, from run A with eight runs sharing the machine:
