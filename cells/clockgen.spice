@@ -141,6 +141,8 @@ XMh2h h2h dis1 VDDA VDDA sg13_lv_pmos w=32u l=0.2u ng=4
 
 * phi1 DAC phase
 * DAC gating load as in the first cut. The PMOS pair is off in PD, so it is long and a little wider.
+* The RC is shorter than in the first cut by the 0.5 ns that the footers add to P1B's fall, so the
+* DAC window is as long as before and the strobe still leads the DAC by 3 ns at ff.
 XMd1p1 d1x P1B VDDA VDDA sg13_lv_pmos w=12u l=0.2u ng=2
 XMd1p2 P1D p1bdac d1x VDDA sg13_lv_pmos w=12u l=0.2u ng=2
 XMd1n1 P1D P1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -148,7 +150,7 @@ XMd1n2 P1D p1bdac VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd1in P1DB P1D d1s VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd1f d1s ena VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd1ip P1DB P1D VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-XRdd1 P1B p1bdac VSS rppd w=0.5u l=40u
+XRdd1 P1B p1bdac VSS rppd w=0.5u l=33u
 XCdd1 p1bdac VSS cap_cmim w=10u l=10u
 
 * phi2 early phase
@@ -186,7 +188,7 @@ XMd2n2 P2D p2bdac VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd2in P2DB P2D d2s VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd2f d2s en2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMd2ip P2DB P2D VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-XRdd2 P2B p2bdac VSS rppd w=0.5u l=40u
+XRdd2 P2B p2bdac VSS rppd w=0.5u l=33u
 XCdd2 p2bdac VSS cap_cmim w=10u l=10u
 
 * strobes, SO = NOR(P1, pdb) for nine comparators and SE = NOR(P2, dis1) for six
