@@ -22,11 +22,19 @@ SIGNAL_BIN = 13
 
 def record_codes(table):
     clk = table["clk"]
-    falls = crossings(table["time"], clk, midlevel(clk), rising=False)
+    level = midlevel(clk)
+    rises = crossings(table["time"], clk, level, rising=True)
+    if len(rises) == 0:
+        raise TableError("CLK never rises in the run")
+
+    # The bench clock starts low, so a fall before the first rise is the CLK node settling from
+    # its initial condition, not a clock edge.
+    falls = crossings(table["time"], clk, level, rising=False)
+    falls = falls[falls > rises[0]]
     first = SKIPPED_SAMPLES + LATENCY_FALLS
     if len(falls) < first + RECORD:
         raise TableError(f"the run holds {len(falls)} CLK falls, the record needs {first + RECORD}")
-    return read_code(table, falls[first:first + RECORD], midlevel(clk))
+    return read_code(table, falls[first:first + RECORD], level)
 
 
 def bin_powers(codes):

@@ -3,7 +3,7 @@ import shutil
 
 import numpy as np
 import pytest
-from conftest import PERIOD, STEP, clock, code_bits, run_script, write_table
+from conftest import PERIOD, STEP, VDD, clock, code_bits, run_script, write_table
 
 import sndr
 
@@ -68,9 +68,10 @@ def test_dc_is_excluded():
     assert sndr.figures(tone + 127)[0] == pytest.approx(sndr.figures(tone)[0], abs=1e-9)
 
 
-def write_run(folder, codes_after_rise, period=PERIOD, clocks=76.5, drop=None):
+def write_run(folder, codes_after_rise, period=PERIOD, clocks=76.5, drop=None, start_high=0.0):
     time = np.arange(0, clocks * period, STEP)
     clk = clock(time, period)
+    clk[time < start_high] = VDD
     rises = (np.arange(int(clocks) + 1) + 0.5) * period + 0.1e-9
     columns = {"time": time, "clk": clk, **code_bits(time, rises, codes_after_rise)}
     columns["valid"] = np.zeros_like(time)
@@ -82,6 +83,12 @@ def write_run(folder, codes_after_rise, period=PERIOD, clocks=76.5, drop=None):
 def test_record_starts_after_latency_and_six_samples(tmp_path, period):
     # the code after rising edge k (from 0) is k, so the record shows which edges were read
     write_run(tmp_path, np.arange(100) % 256, period=period)
+    table = sndr.read_table(os.path.join(tmp_path, "sndr_pins.txt"), sndr.COLUMNS)
+    assert list(sndr.record_codes(table)) == list(range(10, 74))
+
+
+def test_clock_node_settling_from_high_is_not_a_fall(tmp_path):
+    write_run(tmp_path, np.arange(100) % 256, start_high=0.5e-9)
     table = sndr.read_table(os.path.join(tmp_path, "sndr_pins.txt"), sndr.COLUMNS)
     assert list(sndr.record_codes(table)) == list(range(10, 74))
 
