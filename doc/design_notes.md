@@ -112,12 +112,29 @@ ss. The residue is still about 1 % small until the gain rises.
 
 ## pm bench operating point
 
-The AC operating point of an amplifying stage failed to converge (gmin, source and transient
-stepping all failed), because its summing nodes, CMFB control node and comparator latches have no
-DC definition. The bench now holds the decisions and the control nodes through 1 GH chokes,
-shunts every node with 1e11 ohm, and holds the amplifying stage's top-plate PMOS gate at 0.3 V,
-just below threshold, so that the summing nodes sit at VCMI. The control-node hold is moved by
-secant steps until the output common mode equals the one from the settling transient.
+The first pm bench held the CMFB control nodes and the decisions through 1 GH chokes, ran a
+six-clock settling transient and then searched each control-node hold by secant steps. It took
+about 20 minutes a corner and never finished inside its cap. It now works from operating points
+alone, with every stage frozen in one of the two amplification states, and the failures met on
+the way were these.
+
+1. The first operating point failed after 6 minutes with NaN, because the S6 dummy's plates
+   float while it does not sample. 100 Mohm holds on them fixed it.
+2. Each operating point took 24 to 37 s with source stepping, because the open common-mode loop
+   put the outputs at a rail. A 1 Gohm copy of the sensing capacitors from each output to the
+   control node closes that loop at DC and is open from a few kHz up.
+3. A secant search from 0.6 V diverged at ff, 70 °C, where about 1.5 nA of leakage into the
+   control node moves the right hold from +0.65 V to -0.15 V. A wide DC sweep of every hold
+   now brackets each stage's level first, and 10 mV sweeps with a secant step refine it, in one
+   to three sweeps.
+4. KLU hit singular matrices at 70 °C and ngspice's first Newton pass diverged, so the bench
+   uses the default solver with `noopiter` and gmin steps of 2.
+5. Injecting the common-mode loops of S1, S3 and S5 together moved another stage's margin by up
+   to 6° at tt (S1's common mode reaches VCMI through S2's sampling capacitors), so every
+   common-mode loop has a run of its own. Differential injections share one run, which matched
+   single-stage runs within 1e-4.
+6. The common-mode loop's DC gain read about 33 dB high at the lowest frequency, inside the bend
+   that the holds add, so the script reads the gain where the loop's phase is nearest zero.
 
 ## Bias for the cascode gates
 
@@ -158,14 +175,29 @@ The telescopic stack in sg13_lv stays near 46 dB, because each device gets only 
 and its gm/gds is 15 to 25 there, whatever the length. The residue row needs about 300 of loop
 gain, so the OTA was rebuilt as a gain-boosted cascode (next section).
 
-## S6 dummy load written twice
+## S6 dummy load
 
-The stage-7 input that loads S6 exists in two forms: cocado_core merges its three input
-switches into one and its eight Cq units into one capacitor, while the pm bench carries its own
-fa_input subcircuit with three switches and separate top-plate switches. The two present about
-the same capacitance but are not the same circuit, so the pm margins of S6 and the converter's
-S6 do not see exactly the same load. They should become one cell that both use; this is listed
-in signoff/pending.
+The stage-7 input that loads S6 was written twice, as a merged switch and one capacitor in
+cocado_core and as a three-switch subcircuit in the pm bench. Both now use one cell, fa_dummy:
+one merged input switch a side (mdac_fa sizes its three input switches in proportion to their
+capacitors, so they share one time constant), mdac_fa's eight Cq units a side, a top-plate
+switch a side to VCMI, and an always-off gate on each bottom plate. The gate was added because
+an AC run at tt showed one real mdac_fa input with its two comparators at 152.1 fF a side and
+the dummy without it at 134.3 fF, the difference being mdac_fa's off feedback switch and DAC
+devices. With the gate and its 8 fF of wire the dummy presents 160.0 fF. The finger counts of
+the merged switch keep the diffusion area of the three; fewer fingers lost 4 % of the
+capacitance. Before the fix S6's unity-gain frequency ran about 8 % above that of S3 to S5.
+
+## Residue bench start
+
+The residue bench's operating point converged only through ngspice's transient fallback, which
+can leave latches metastable. The bench now starts from presets with uic: every bias line, OTA,
+booster and CMFB node, the stage outputs and summing nodes, and the comparator latches. With
+presets alone the first counted sample still fell inside the CMFB start-up (output common mode
+0.64 V against 0.60 V settled), and in the first-cut bench the same sample carried the 1.97 %
+at tt, 27 °C (9.85 mV at -500 mV against 8.47 mV once settled). The first level is now held
+three clocks longer, so six clocks pass before the first counted sample and the common mode is
+within 4.4 mV of its settled level there at every corner.
 
 ## Gain-boosted OTA and the replica VCMI
 
@@ -251,3 +283,35 @@ move the plate in the settling window, while the gate kick of PAD pushed it the 
 six NMOS of the two chains to REFBN are now 8/0.5 um. At 4 um wide a 0.5 um device gave
 6.2 kohm in the same operating point, because of the kit's reverse short-channel effect. The same 20-clock run then gave stage 2
 within 0.14 mV.
+
+## Power-down current
+
+The first cut drew 2.21 µA in PD at ff, 70 °C, with 0.59 µA in the clock generator and 0.88 µA
+in the logic's 55 flip-flops. The pd bench now gives 1.27 µA there (0.48 µA from VDDA, 0.80 µA
+from VDDD), on the first cut's bias and stages.
+
+CLK now drives only a small NAND (CLK and a run latch) and a wake NOR, 1.8 fF in all. The run
+latch parks the clock low once PD is high and phi2 is off, and restarts it only while CLK is
+low, so PD may change at any point of CLK and the phase under way always finishes. A pull-down
+keeps a parked generator from ever holding phi2 on, which it did at power-up before. The
+driver devices that start each phase sit on footers or headers that PD turns off. With footers
+as wide as the drivers the clock generator leaked 0.19 µA; 16 µm footers gave 0.15 µA but
+stretched the non-overlap to 1.96 ns at ss, so the non-overlap RCs were shortened and the final
+24 µm footers give 0.17 µA with the non-overlap at 1.64 to 1.71 ns at ss (clockgen bench).
+
+The logic adds the decisions in Horner form. Each stage's decision sits in its comparator's SR
+latch for a whole period, so the capture registers after stage 1 became partial sums on the
+edges that captured them, and the logic has 43 flip-flops and one clock less latency. In
+ngspice at ff, 70 °C a kit flip-flop leaks 11.9 nA in reset and 18 nA holding a one, so every
+flip-flop is reset. Without reset on the partial sums the logic drew 0.84 to 0.94 µA, with reset
+0.80 to 0.83 µA, and with one shared clock inverter for the falling-edge flip-flops (opt_merge
+after mapping) 0.79 to 0.81 µA, depending on the decisions held in PD. Latches would save
+another 0.04 µA but need hold checks from the flow, which is not built yet.
+
+The pd bench starts in PD from an operating point, with hints that put every comparator latch
+in a decided state, and takes two 8-clock windows. It prints supply_ua only if the windows
+agree within 2 %, no latch is undecided and D, VALID and CLKD are low. It takes about 1.6
+minutes of one core, against 14 for the first cut's bench. A 63-clock run that enters PD from
+running clocks, outside CI, fell from 1.72 µA just after PD to 1.55 µA after 63 clocks: VDDA
+decays with a time constant of about 5 µs towards the operating-point figure, from a node in
+the analog blocks.
