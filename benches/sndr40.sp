@@ -121,10 +121,9 @@ save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(valid)
 let tstop = 76.5*period
 * The run starts from the preset nodes (uic), because the operating point that follows the
 * first event pass of the XSPICE bridges fails to converge.
-* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol sets it. reltol = 1e-3 and trtol = 15
-* cut the time points, and KLU factors the matrix in a third of the default solver's time.
-* The tt record's 64 codes came out the same with trtol = 7 and 15.
-option reltol=1e-3 xtrtol=15 klu
+* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
+* time points again, and KLU factors the matrix in a third of the default solver's time.
+option reltol=1e-3 xtrtol=7 klu
 tran 1n $&tstop uic
 
 * power over the 64 periods in which the record's samples are taken

@@ -50,10 +50,9 @@ save v(clk) v(pd) v(inp) v(inn) v(refp) v(refn)
 let tstop = 55.2*period
 * The run starts from the preset nodes (uic), because the operating point that follows the
 * first event pass of the XSPICE bridges fails to converge.
-* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol sets it. reltol = 1e-3 and trtol = 15
-* cut the time points, and KLU factors the matrix in a third of the default solver's time.
-* The tt record's 64 codes came out the same with trtol = 7 and 15.
-option reltol=1e-3 xtrtol=15 klu
+* CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
+* time points again, and KLU factors the matrix in a third of the default solver's time.
+option reltol=1e-3 xtrtol=7 klu
 tran 1n $&tstop uic
 
 linearize v(clk) v(pd) v(valid) v(inp) v(inn) v(refp) v(refn)
