@@ -143,34 +143,40 @@ Ij_gp2p 0 gp2p dc 0 ac 0
 Ij_gp2n 0 gp2n dc 0 ac 0
 
 * CMFB control holds
-* The frozen CMFB leaves its control node without a DC path. Each is held through 500 Mohm at the
-* level that the search in the control script finds, and sensed from both outputs through 1 Gohm,
-* a DC copy of the sensing capacitors. The copy closes the common-mode loop at DC, so the outputs
-* stay off the rails while the levels are searched and the operating points converge. All of
-* these are open from a few kHz up.
-Vhold hold 0 dc 0
+* The frozen CMFB leaves its control node without a DC path. Each is held through 500 Mohm from
+* a servo node and sensed from both outputs through 1 Gohm, a DC copy of the sensing capacitors.
+* The servo pushes 1 mA/V of the output common mode's error into its node, which has no other
+* DC path, so at DC the common mode sits exactly at VCM and the node settles at the level that
+* needs. 1 F holds the node still in the AC runs, so the servo and the holds are open from a few
+* kHz up.
 Rh1 cmo1 h1 500meg
-Vh1 h1 hold dc 0.6
+Bh1 0 h1 i = 10u * ((v(o1p) + v(o1n)) / 2 - v(vcm))
+Ch1 h1 0 1
 Rsp1 cmo1 o1p 1g
 Rsn1 cmo1 o1n 1g
 Rh2 cmo2 h2 500meg
-Vh2 h2 hold dc 0.6
+Bh2 0 h2 i = 10u * ((v(o2p) + v(o2n)) / 2 - v(vcm))
+Ch2 h2 0 1
 Rsp2 cmo2 o2p 1g
 Rsn2 cmo2 o2n 1g
 Rh3 cmo3 h3 500meg
-Vh3 h3 hold dc 0.6
+Bh3 0 h3 i = 10u * ((v(o3p) + v(o3n)) / 2 - v(vcm))
+Ch3 h3 0 1
 Rsp3 cmo3 o3p 1g
 Rsn3 cmo3 o3n 1g
 Rh4 cmo4 h4 500meg
-Vh4 h4 hold dc 0.6
+Bh4 0 h4 i = 10u * ((v(o4p) + v(o4n)) / 2 - v(vcm))
+Ch4 h4 0 1
 Rsp4 cmo4 o4p 1g
 Rsn4 cmo4 o4n 1g
 Rh5 cmo5 h5 500meg
-Vh5 h5 hold dc 0.6
+Bh5 0 h5 i = 10u * ((v(o5p) + v(o5n)) / 2 - v(vcm))
+Ch5 h5 0 1
 Rsp5 cmo5 o5p 1g
 Rsn5 cmo5 o5n 1g
 Rh6 cmo6 h6 500meg
-Vh6 h6 hold dc 0.6
+Bh6 0 h6 i = 10u * ((v(o6p) + v(o6n)) / 2 - v(vcm))
+Ch6 h6 0 1
 Rsp6 cmo6 o6p 1g
 Rsn6 cmo6 o6n 1g
 
@@ -234,10 +240,112 @@ Lf0 f0 0 1g
 Lf1 f1 0 1g
 Lf2 f2 0 1g
 
-* Direct Newton iteration never converges on this circuit, so the operating points go straight
-* to gmin stepping, in steps of 2, which took a third to a half of the default's iterations and
-* never fell back to source stepping. KLU hit singular matrices at 70 C.
-.option noopiter gminfactor=2
+* starting levels for the operating points
+* From zero the operating point needs over 3000 gmin-stepping iterations (about 20 s) and may
+* settle with a booster output at a rail, where its cascode is off. These nodesets start every
+* bias line, OTA and booster node at its nominal level, every decision at its rail and every
+* floating capacitor plate at VCM, so that Newton converges directly in about 50 iterations to
+* the working solution. They are released before the solution is accepted, and the control
+* script checks it.
+* nominal levels from ota_ac operating points at ss, tt and ff, linear in the supply between them
+.param level_vbn={0.321-0.538*(vdd-1.2)}
+.param level_vbpc={0.444+1.542*(vdd-1.2)}
+.param level_vbp={0.659+1.462*(vdd-1.2)}
+.param level_vcmi={0.559-0.592*(vdd-1.2)}
+.param level_vsetn={0.305-0.113*(vdd-1.2)}
+.param level_vbbp={0.613+1.425*(vdd-1.2)}
+.param level_vbbns={0.440-0.613*(vdd-1.2)}
+.param level_vbbnc={0.565-0.646*(vdd-1.2)}
+.param level_vsetp={0.996+1.104*(vdd-1.2)}
+.param level_vbbn={0.455-0.329*(vdd-1.2)}
+.param level_vbbps={0.632+1.508*(vdd-1.2)}
+.param level_vbbpc={0.494+1.587*(vdd-1.2)}
+.param level_tail={0.127-0.038*(vdd-1.2)}
+.param level_ns={0.286-0.087*(vdd-1.2)}
+.param level_ng={0.689-0.621*(vdd-1.2)}
+.param level_ps={1.010+1.113*(vdd-1.2)}
+.param level_pg={0.446+1.608*(vdd-1.2)}
+.param level_cmi={0.659+1.442*(vdd-1.2)}
+.param level_bntail={0.833-0.371*(vdd-1.2)}
+.param level_bnf={0.185-0.058*(vdd-1.2)}
+.param level_bptail={0.617+1.550*(vdd-1.2)}
+.param level_bpf={1.021+1.075*(vdd-1.2)}
+
+* bias lines, the replica's inner nodes and the ladder taps
+.nodeset v(vbn)={level_vbn} v(vbpc)={level_vbpc} v(vbp)={level_vbp} v(vcmi)={level_vcmi}
+.nodeset v(vsetn)={level_vsetn} v(vbbp)={level_vbbp} v(vbbns)={level_vbbns} v(vbbnc)={level_vbbnc}
+.nodeset v(vsetp)={level_vsetp} v(vbbn)={level_vbbn} v(vbbps)={level_vbbps} v(vbbpc)={level_vbbpc}
+.nodeset v(ibias)={level_vbbn} v(xbias.xa)=0.14 v(xbias.xb)=0.13 v(xbias.yc)=0.18 v(xbias.dn)=0.17
+.nodeset v(xbias.yd)={vdd-0.19} v(xbias.y9)={vdd-0.2} v(xbias.p8)={vdd-0.2} v(xbias.dd)={vdd-0.19}
+.nodeset v(refp)=0.85 v(refn)=0.35 v(inp)=0.6 v(inn)=0.6 v(vcm)=0.6 v(t12)=0.538 v(t14)=0.569
+.nodeset v(t15)=0.585 v(t16)=0.6 v(t17)=0.616 v(t18)=0.632 v(t20)=0.663
+.nodeset v(f0)=0 v(f1)=0 v(f2)=0 v(f0b)={vdd} v(f1b)={vdd} v(f2b)={vdd}
+
+* stage 1
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(f1p)=0.6 v(f1n)=0.6 v(cmo1)={level_cmi} v(cmi1)={level_cmi}
+.nodeset v(h1)={2*level_cmi-0.6} v(xs1.sump)={level_vcmi} v(xs1.sumn)={level_vcmi}
+.nodeset v(xs1.xa.tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns}
+.nodeset v(xs1.psp)={level_ps} v(xs1.psn)={level_ps} v(gn1p)={level_ng} v(gn1n)={level_ng}
+.nodeset v(bni1p)={level_ng} v(bni1n)={level_ng} v(xs1.xbn.tail)={level_bntail}
+.nodeset v(xs1.xbn.fp)={level_bnf} v(xs1.xbn.fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
+.nodeset v(bpi1p)={level_pg} v(bpi1n)={level_pg} v(xs1.xbp.tail)={level_bptail}
+.nodeset v(xs1.xbp.fp)={level_bpf} v(xs1.xbp.fn)={level_bpf}
+.nodeset v(dh1)=0 v(dl1)={vdd} v(xs1.dhb)={vdd} v(xs1.dlb)=0
+.nodeset v(xs1.b1ap)=0.6 v(xs1.b1an)=0.6 v(xs1.b1bp)=0.6 v(xs1.b1bn)=0.6
+.nodeset v(xs1.b2p)=0.6 v(xs1.b2n)=0.6 v(xs1.b3p)=0.6 v(xs1.b3n)=0.6
+
+* stage 2
+.nodeset v(o2p)=0.6 v(o2n)=0.6 v(f2p)=0.6 v(f2n)=0.6 v(cmo2)={level_cmi} v(cmi2)={level_cmi}
+.nodeset v(h2)={2*level_cmi-0.6} v(xs2.sump)={level_vcmi} v(xs2.sumn)={level_vcmi}
+.nodeset v(xs2.xa.tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns}
+.nodeset v(xs2.psp)={level_ps} v(xs2.psn)={level_ps} v(gn2p)={level_ng} v(gn2n)={level_ng}
+.nodeset v(bni2p)={level_ng} v(bni2n)={level_ng} v(xs2.xbn.tail)={level_bntail}
+.nodeset v(xs2.xbn.fp)={level_bnf} v(xs2.xbn.fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
+.nodeset v(bpi2p)={level_pg} v(bpi2n)={level_pg} v(xs2.xbp.tail)={level_bptail}
+.nodeset v(xs2.xbp.fp)={level_bpf} v(xs2.xbp.fn)={level_bpf}
+.nodeset v(dh2)=0 v(dl2)={vdd} v(xs2.dhb)={vdd} v(xs2.dlb)=0
+.nodeset v(xs2.b1ap)=0.6 v(xs2.b1an)=0.6 v(xs2.b1bp)=0.6 v(xs2.b1bn)=0.6
+.nodeset v(xs2.b2p)=0.6 v(xs2.b2n)=0.6 v(xs2.b3p)=0.6 v(xs2.b3n)=0.6
+
+* stage 3
+.nodeset v(o3p)=0.6 v(o3n)=0.6 v(f3p)=0.6 v(f3n)=0.6 v(cmo3)={level_cmi} v(cmi3)={level_cmi}
+.nodeset v(h3)={2*level_cmi-0.6} v(xs3.sump)={level_vcmi} v(xs3.sumn)={level_vcmi}
+.nodeset v(xs3.xa.tail)={level_tail} v(xs3.nsp)={level_ns} v(xs3.nsn)={level_ns}
+.nodeset v(xs3.psp)={level_ps} v(xs3.psn)={level_ps} v(gn3p)={level_ng} v(gn3n)={level_ng}
+.nodeset v(bni3p)={level_ng} v(bni3n)={level_ng} v(xs3.xbn.tail)={level_bntail}
+.nodeset v(xs3.xbn.fp)={level_bnf} v(xs3.xbn.fn)={level_bnf}
+.nodeset v(dh3)=0 v(dl3)={vdd} v(xs3.dhb)={vdd} v(xs3.dlb)=0
+.nodeset v(xs3.bqp)=0.6 v(xs3.bqn)=0.6 v(xs3.bzp)=0.6 v(xs3.bzn)=0.6 v(xs3.bfp)=0.6 v(xs3.bfn)=0.6
+
+* stage 4
+.nodeset v(o4p)=0.6 v(o4n)=0.6 v(f4p)=0.6 v(f4n)=0.6 v(cmo4)={level_cmi} v(cmi4)={level_cmi}
+.nodeset v(h4)={2*level_cmi-0.6} v(xs4.sump)={level_vcmi} v(xs4.sumn)={level_vcmi}
+.nodeset v(xs4.xa.tail)={level_tail} v(xs4.nsp)={level_ns} v(xs4.nsn)={level_ns}
+.nodeset v(xs4.psp)={level_ps} v(xs4.psn)={level_ps} v(gn4p)={level_ng} v(gn4n)={level_ng}
+.nodeset v(bni4p)={level_ng} v(bni4n)={level_ng} v(xs4.xbn.tail)={level_bntail}
+.nodeset v(xs4.xbn.fp)={level_bnf} v(xs4.xbn.fn)={level_bnf}
+.nodeset v(dh4)=0 v(dl4)={vdd} v(xs4.dhb)={vdd} v(xs4.dlb)=0
+.nodeset v(xs4.bqp)=0.6 v(xs4.bqn)=0.6 v(xs4.bzp)=0.6 v(xs4.bzn)=0.6 v(xs4.bfp)=0.6 v(xs4.bfn)=0.6
+
+* stage 5
+.nodeset v(o5p)=0.6 v(o5n)=0.6 v(f5p)=0.6 v(f5n)=0.6 v(cmo5)={level_cmi} v(cmi5)={level_cmi}
+.nodeset v(h5)={2*level_cmi-0.6} v(xs5.sump)={level_vcmi} v(xs5.sumn)={level_vcmi}
+.nodeset v(xs5.xa.tail)={level_tail} v(xs5.nsp)={level_ns} v(xs5.nsn)={level_ns}
+.nodeset v(xs5.psp)={level_ps} v(xs5.psn)={level_ps} v(gn5p)={level_ng} v(gn5n)={level_ng}
+.nodeset v(bni5p)={level_ng} v(bni5n)={level_ng} v(xs5.xbn.tail)={level_bntail}
+.nodeset v(xs5.xbn.fp)={level_bnf} v(xs5.xbn.fn)={level_bnf}
+.nodeset v(dh5)=0 v(dl5)={vdd} v(xs5.dhb)={vdd} v(xs5.dlb)=0
+.nodeset v(xs5.bqp)=0.6 v(xs5.bqn)=0.6 v(xs5.bzp)=0.6 v(xs5.bzn)=0.6 v(xs5.bfp)=0.6 v(xs5.bfn)=0.6
+
+* stage 6
+.nodeset v(o6p)=0.6 v(o6n)=0.6 v(f6p)=0.6 v(f6n)=0.6 v(cmo6)={level_cmi} v(cmi6)={level_cmi}
+.nodeset v(h6)={2*level_cmi-0.6} v(xs6.sump)={level_vcmi} v(xs6.sumn)={level_vcmi}
+.nodeset v(xs6.xa.tail)={level_tail} v(xs6.nsp)={level_ns} v(xs6.nsn)={level_ns}
+.nodeset v(xs6.psp)={level_ps} v(xs6.psn)={level_ps} v(gn6p)={level_ng} v(gn6n)={level_ng}
+.nodeset v(bni6p)={level_ng} v(bni6n)={level_ng} v(xs6.xbn.tail)={level_bntail}
+.nodeset v(xs6.xbn.fp)={level_bnf} v(xs6.xbn.fn)={level_bnf}
+.nodeset v(dh6)=0 v(dl6)={vdd} v(xs6.dhb)={vdd} v(xs6.dlb)=0
+.nodeset v(xs6.bqp)=0.6 v(xs6.bqn)=0.6 v(xs6.bzp)=0.6 v(xs6.bzn)=0.6 v(xs6.bfp)=0.6 v(xs6.bfn)=0.6
 
 .control
 set wr_singlescale
@@ -247,10 +355,6 @@ set wr_vecnames
 * first and last stage. dm drives a P/N pair in antiphase, cm drives it in phase and single
 * drives one point. Every kind gives a loop file pm_s<stage>_<name>.txt per stage.
 set kinds = ( dm dm o 1 6 cm single cmo 1 6 bndm dm gn 1 6 bncm cm gn 1 6 bpdm dm gp 1 2 bpcm cm gp 1 2 )
-
-setplot const
-let hold = vector(7)*0 + 0.6
-let worst = 1
 
 * odd stages amplify in phase 2, even ones in phase 1
 foreach phase 2 1
@@ -282,60 +386,29 @@ foreach phase 2 1
     alter vp2db dc = $&supply
   end
 
-  * hold levels that put every output common mode at VCM
-  * An operating point from scratch takes a few hundred iterations here, so a bisection by
-  * operating points would take minutes. The levels come from DC sweeps instead, which carry
-  * each solution on to the next point. A wide sweep moves every hold from -2.4 V to +1.6 V
-  * around its level, because leakage into the control node moves the right level by up to
-  * 1 V over the corners, and each stage's zero crossing is interpolated. A 10 mV sweep then
-  * checks the levels and takes a secant step. It is wide again while any output is 20 mV off.
-  set sweeps = 0
-  repeat 6
-    foreach stage 1 2 3 4 5 6
-      alter vh{$stage} dc = const.hold[{$stage}]
-    end
-    if const.worst > 20m
-      dc vhold -2.4 1.6 40m
-    else
-      dc vhold 0 10m 10m
-    end
-    let counted = $sweeps + 1
-    set sweeps = "$&counted"
-    let move = v(hold)
-    let points = length(move)
-    let const.worst = 0
-    let summing_offset = 0
-    foreach stage 1 2 3 4 5 6
-      let deviation = (v(o{$stage}p) + v(o{$stage}n)) / 2 - v(vcm)
-      let summing = (v(xs{$stage}.sump) + v(xs{$stage}.sumn)) / 2 - v(vcmi)
-      let summing_offset = max(summing_offset, abs(summing[0]))
-      let lower = 0
-      if points > 2
-        let lower = floor(mean(deviation gt 0) * points + 0.5) - 1
-        let const.worst = 10m
-      else
-        let const.worst = max(const.worst, abs(deviation[0]))
-      end
-      if lower ge 0 and lower le points - 2
-        let slope = (deviation[lower + 1] - deviation[lower]) / (move[lower + 1] - move[lower])
-        let const.hold[{$stage}] = const.hold[{$stage}] + move[lower] - deviation[lower] / slope
-      end
-    end
-    set offset = "$&summing_offset"
-    if const.worst < 500u
-      break
-    end
-  end
-  foreach stage 1 2 3 4 5 6
-    alter vh{$stage} dc = const.hold[{$stage}]
-  end
-  set worst = "$&const.worst"
-  echo "phase $phase: output common modes within $worst V of VCM after $sweeps sweeps, summing nodes within $offset V of VCMI"
+  * The operating point must be the working one: every output common mode at VCM, and every
+  * booster holding its cascode sources near its set point, off both rails. A booster output at
+  * a rail turns its cascode off and leaves its sources far from the set point.
+  op
   set kinds_now = ( $kinds )
-  if $worst > 1e-3
-    echo "phase $phase: the output common modes missed VCM, so no loop of this phase is written"
-    set kinds_now = ( )
+  foreach stage 1 2 3 4 5 6
+    let common_mv = ((v(o{$stage}p) + v(o{$stage}n)) / 2 - v(vcm)) * 1e3
+    let sense_n_mv = ((v(xs{$stage}.nsp) + v(xs{$stage}.nsn)) / 2 - v(vsetn)) * 1e3
+    let gate_n = min(min(v(gn{$stage}p), v(gn{$stage}n)), $&supply - max(v(gn{$stage}p), v(gn{$stage}n)))
+    let sense_p_mv = 0
+    let gate_p = 1
+    if $stage <= 2
+      let sense_p_mv = ((v(xs{$stage}.psp) + v(xs{$stage}.psn)) / 2 - v(vsetp)) * 1e3
+      let gate_p = min(min(v(gp{$stage}p), v(gp{$stage}n)), $&supply - max(v(gp{$stage}p), v(gp{$stage}n)))
+    end
+    let rail_mv = min(gate_n, gate_p) * 1e3
+    echo "phase $phase, S$stage: output common mode $&common_mv mV from VCM, NMOS cascode sources $&sense_n_mv mV from VSETN, PMOS cascode sources $&sense_p_mv mV from VSETP, booster outputs $&rail_mv mV from a rail"
+    if abs(common_mv) > 1 or abs(sense_n_mv) > 60 or abs(sense_p_mv) > 60 or rail_mv < 100
+      echo "phase $phase, S$stage: not the working operating point, so no loop of this phase is written"
+      set kinds_now = ( )
+    end
   end
+  destroy $curplot
 
   * one kind at a time
   set field = 0
