@@ -241,12 +241,12 @@ Lf1 f1 0 1g
 Lf2 f2 0 1g
 
 * starting levels for the operating points
-* From zero the operating point needs over 3000 gmin-stepping iterations (about 20 s) and may
-* settle with a booster output at a rail, where its cascode is off. These nodesets start every
-* bias line, OTA and booster node at its nominal level, every decision at its rail and every
-* floating capacitor plate at VCM, so that Newton converges directly in about 50 iterations to
-* the working solution. They are released before the solution is accepted, and the control
-* script checks it.
+* Every AC analysis solves its own operating point. From zero that took over 3000 gmin-stepping
+* iterations (about 20 s at tt), and a booster can also settle with its output at a rail, where
+* its cascode is off. These nodesets start every bias line, OTA and booster node at its nominal
+* level, every decision at its rail and every floating capacitor plate at VCM, and Newton then
+* converges directly in about 50 iterations. ngspice releases them before it accepts the
+* solution, and the control script checks that solution.
 * nominal levels from ota_ac operating points at ss, tt and ff, linear in the supply between them
 .param level_vbn={0.321-0.538*(vdd-1.2)}
 .param level_vbpc={0.444+1.542*(vdd-1.2)}

@@ -134,7 +134,7 @@ def test_least_crossing_of_a_peaked_loop():
     assert margin < 0
 
 
-@pytest.mark.parametrize("worst", ["s1_dm", "s6_cm"])
+@pytest.mark.parametrize("worst", ["s1_dm", "s6_cm", "s2_bpdm", "s4_bncm"])
 def test_least_margin_is_reported(tmp_path, worst):
     low_margin = exact_crossing(1000, 1e5, 60e6)[1]
     write_all(tmp_path, {worst: two_pole(1000, 1e5, 60e6)})
@@ -146,7 +146,8 @@ def test_least_margin_is_reported(tmp_path, worst):
                for name in phase_margin.LOOPS if name != worst)
 
 
-@pytest.mark.parametrize("lower, higher", [("s2_dm", "s5_cm"), ("s5_cm", "s2_dm")])
+@pytest.mark.parametrize("lower, higher", [("s2_dm", "s5_cm"), ("s5_cm", "s2_dm"),
+                                           ("s1_bpcm", "s3_bndm"), ("s3_bndm", "s1_bpcm")])
 def test_least_of_two_low_margins(tmp_path, lower, higher):
     write_all(tmp_path, {lower: two_pole(1000, 1e5, 60e6), higher: two_pole(1000, 1e5, 90e6)})
     code, figures, _ = run(tmp_path)
@@ -163,13 +164,22 @@ def test_sign_flipped_loop_has_no_margin(tmp_path):
     assert figures["pm_deg"] == figures["pm_s2_cm_deg"]
 
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["s4_cm", "s6_bncm", "s2_bpdm"])
+def test_missing_file_fails(tmp_path, name):
     write_all(tmp_path)
-    os.remove(tmp_path / "pm_s4_cm.txt")
+    os.remove(tmp_path / f"pm_{name}.txt")
     code, figures, error = run(tmp_path)
     assert code != 0
     assert "pm_deg" not in figures
-    assert "s4_cm" in error
+    assert name in error
+
+
+def test_no_loop_file_fails(tmp_path):
+    # The deck writes no loop at all when its operating point is not the working one.
+    code, figures, error = run(tmp_path)
+    assert code != 0
+    assert "pm_deg" not in figures
+    assert "missing" in error
 
 
 def test_garbled_value_fails(tmp_path):
