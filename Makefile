@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC := rtl/cocado_logic.sv
 
-.PHONY: all logic logic-bench logic-gates netlist test check sndr count clean
+.PHONY: all logic logic-bench logic-gates netlist test check sndr crossed count clean
 
 all: logic netlist
 
@@ -72,6 +72,12 @@ sndr: all
 	signoff sim signoff/cocado.toml sndr --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/cocado.sim.sndr/spec/sndr/tt/sndr_spectrum.png doc/plots/sndr_spectrum_tt.png
+
+# block benches at the crossed corners, outside CI
+CROSSED_BENCHES := ota_ac switch ladder offset clockgen cmfb_start residue pm
+
+crossed: all
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner ff_low,ff_wcs,ss_bcs --samples 3
 
 # MOSFETs of the analog part
 count:
