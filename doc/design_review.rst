@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each row is a
 fault that they showed with a concrete case, the fix taken into the plan, and the test or run
 that covers it now. Rows 10 and 11 come from a second reading of the plan and the
-specification.
+specification, and rows 12 to 15 from a review of the gain-boosted OTA that replaced the first
+cut's telescopic one.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +102,40 @@ specification.
        supplies are up; there is no power-on reset.
      - logic bench (make logic-bench), which starts the wake counter from each of its 32 states
        and requires VALID within 37 clocks; datasheet, not written yet (signoff/pending)
+   * - 12
+     - The NMOS half of the OTA's stack did not fit at tt and ff. With VCMI on a fixed ladder
+       tap the tail node rose as V_GS fell (0.21 V at tt, about 0.26 V at ff, 70 °C), which
+       left the NMOS cascode in triode at the lowest output, so the first cut's residue error
+       grew with temperature at every corner.
+     - serious
+     - VCMI comes from a replica in the bias cell (a tail device at its intended V_DS under a
+       diode-connected input device at the same current density), and booster_n's set point
+       from the same replica. The ladder has no VCMI tap.
+     - ota_ac at the nine corner and temperature points, with V_DS and V_dsat of every device
+       at both ends of the swing; residue at every corner and temperature
+   * - 13
+     - Boosters of 20 dB could not give 66 dB at ff, where the plain stage has 38 dB, and the
+       gain error alone would then exceed its share of the residue error.
+     - serious
+     - Boosters of at least 28 dB at ff, 70 °C, and the stage-1–2 OTA designed at ff, 70 °C
+       first, to 66 dB at zero output and 60 dB at ±125 mV a side.
+     - own rows ota_gain, ota_gain_swing and ota_gain_small (ota_ac at every corner and
+       temperature, booster gains printed); residue row at ff, 70 °C
+   * - 14
+     - The CPU budget was exceeded before any booster was added: the first cut's clean-clone
+       CI pass took 238 core-minutes, and about 250 with the parts still to come, about 125
+       minutes on a 2-core machine.
+     - serious
+     - Ceilings of 200 core-minutes a CI pass and 12 minutes a whole-converter run, 10 a wake
+       run, 4 a residue run, 2 a pm run, boosters on both cascode pairs in S1 and S2 only, and
+       the solver options chosen on timed runs.
+     - .ci/run prints its wall time and the CPU of every run it made, and fails above 200
+       core-minutes; CPU per run in the README
+   * - 15
+     - The power-down budget had no margin and no share for the boosters. The clock input's
+       10 fF gate alone drew 0.26 µA at 1.32 V and 20 MHz, and the first cut drew 2.21 µA.
+     - serious
+     - Boosters and replica are switched off by PD, the clock input is a 1.8 fF NAND, the
+       logic has 43 flip-flops all in reset during PD, and the pd bench takes the current
+       from two settled windows.
+     - pd bench, row pd_current at ff, 70 °C
