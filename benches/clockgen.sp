@@ -168,13 +168,20 @@ echo "strobe_to_dac_min_ns = $&strobe_to_dac_min_ns"
 let dac_fall_lag1 = 1e9*(p1d_fall - p1_fall_next)
 let dac_fall_lag2 = 1e9*(p2d_fall - p2_fall)
 echo "dac_fall_lag_ns = $&dac_fall_lag1"
-let strobe_after_phase1 = 1e9*(so_rise - p1_fall)
-let strobe_after_phase2 = 1e9*(se_rise - p2_fall)
-let strobe_after_phase_min_ns = strobe_after_phase1
-if strobe_after_phase2 < strobe_after_phase_min_ns
-  let strobe_after_phase_min_ns = strobe_after_phase2
+let strobe_after_early1 = 1e9*(so_rise - p1e_fall)
+let strobe_after_early2 = 1e9*(se_rise - p2e_fall)
+let strobe_after_early_min_ns = strobe_after_early1
+if strobe_after_early2 < strobe_after_early_min_ns
+  let strobe_after_early_min_ns = strobe_after_early2
 end
-echo "strobe_after_phase_min_ns = $&strobe_after_phase_min_ns"
+echo "strobe_after_early_min_ns = $&strobe_after_early_min_ns"
+let strobe_lead1 = 1e9*(p1_fall - so_rise)
+let strobe_lead2 = 1e9*(p2_fall - se_rise)
+let strobe_lead_min_ns = strobe_lead1
+if strobe_lead2 < strobe_lead_min_ns
+  let strobe_lead_min_ns = strobe_lead2
+end
+echo "strobe_lead_min_ns = $&strobe_lead_min_ns"
 let p1b_edge_ps = 1e12*p1b_edge
 let p2b_edge_ps = 1e12*p2b_edge
 echo "p1b_edge_ps = $&p1b_edge_ps"

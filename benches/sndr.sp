@@ -118,12 +118,12 @@ Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 co
 .control
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(valid)
 + i(vvdda) i(vvddd) i(vrefp) i(vrefn)
-let tstop = 76.5*period
+let tstop = 74.5*period
 * The run starts from the preset nodes (uic), because the operating point that follows the
 * first event pass of the XSPICE bridges fails to converge.
 * CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
 * time points again, and KLU factors the matrix in a third of the default solver's time.
-option reltol=1e-3 xtrtol=7 klu
+option reltol=1e-3 xtrtol=10 klu
 tran 1n $&tstop uic
 
 * power over the 64 periods in which the record's samples are taken

@@ -52,7 +52,7 @@ let tstop = 55.2*period
 * first event pass of the XSPICE bridges fails to converge.
 * CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
 * time points again, and KLU factors the matrix in a third of the default solver's time.
-option reltol=1e-3 xtrtol=7 klu
+option reltol=1e-3 xtrtol=10 klu
 tran 1n $&tstop uic
 
 linearize v(clk) v(pd) v(valid) v(inp) v(inn) v(refp) v(refn)

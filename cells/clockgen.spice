@@ -191,16 +191,20 @@ XMd2ip P2DB P2D VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XRdd2 P2B p2bdac VSS rppd w=0.5u l=33u
 XCdd2 p2bdac VSS cap_cmim w=10u l=10u
 
-* strobes, SO = NOR(P1, pdb) for nine comparators and SE = NOR(P2, dis1) for six
+* strobes, SO = NOR(P1E, pdb) for the S1, S3 and S5 comparators and SE = NOR(P2E, dis1) for
+* S2, S4 and S6
+* The strobes start from the early phases, so the comparators decide while the stage ahead still
+* holds its residue in feedback. Strobed after P1 and P2, they saw that output move by up to 47 mV
+* at ss, beyond the 31 mV that the flip-around stages' redundancy absorbs.
 * Sizes as in the first cut. The PD device of each PMOS pair has the whole supply across it in
 * PD, so it is long.
-XMsop1 sox P1 VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+XMsop1 sox P1E VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 XMsop2 SO pdb sox VDDA sg13_lv_pmos w=10u l=0.3u ng=2
-XMson1 SO P1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMson1 SO P1E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMson2 SO pdb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMsep1 sex P2 VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+XMsep1 sex P2E VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 XMsep2 SE dis1 sex VDDA sg13_lv_pmos w=10u l=0.3u ng=2
-XMsen1 SE P2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMsen1 SE P2E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMsen2 SE dis1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * logic clock

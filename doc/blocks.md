@@ -31,8 +31,8 @@ CLK is 20 MHz. Every phase is a VDDA-level signal made by clockgen, with its com
 | P1E, P1EB | early φ1, rises with P1 and falls 0.3 to 1 ns before it |
 | P1D, P1DB | DAC phase of φ1, rises once the decisions strobed at the start of φ1 are ready (about 2.5 ns after P1) and falls with P1 |
 | P2, P2B, P2E, P2EB, P2D, P2DB | the same for φ2 (CLK low) |
-| SO | strobe of S1, S3, S5 and the flash, rises at the fall of P1 (after P1E), low during φ1 |
-| SE | strobe of S2, S4, S6, rises at the fall of P2 (after P2E), low during φ2 |
+| SO | strobe of S1, S3 and S5, rises at the fall of P1E, ahead of P1's fall, and falls as P1E rises |
+| SE | strobe of S2, S4 and S6, rises at the fall of P2E, ahead of P2's fall, and falls as P2E rises |
 | CLKD | CLK gated by PD, for the logic |
 
 In PD every phase, early phase, DAC phase and strobe is low (complements high) and CLKD is low.
@@ -46,7 +46,7 @@ DAC phase PAD.
 |---|---|---|---|---|---|
 | S1, S3, S5 | P1 | P1E | P2 | P2D | SO |
 | S2, S4, S6 | P2 | P2E | P1 | P1D | SE |
-| flash | | | | | SO |
+| flash | | | | | P1EB |
 
 ## Decisions
 

@@ -113,28 +113,32 @@ ss. The residue is still about 1 % small until the gain rises.
 ## pm bench operating point
 
 The first pm bench held the CMFB control nodes and the decisions through 1 GH chokes, ran a
-six-clock settling transient and then searched each control-node hold by secant steps. It took
-about 20 minutes a corner and never finished inside its cap. It now works from operating points
-alone, with every stage frozen in one of the two amplification states, and the failures met on
-the way were these.
+six-clock settling transient and then searched each control-node hold. It took about 20 minutes
+a corner and never finished inside its cap. It now works from operating points alone, with
+every stage frozen in one of its two amplification states, and every AC analysis solves its own
+operating point (42 a run). The failures met on the way were these.
 
-1. The first operating point failed after 6 minutes with NaN, because the S6 dummy's plates
-   float while it does not sample. 100 Mohm holds on them fixed it.
-2. Each operating point took 24 to 37 s with source stepping, because the open common-mode loop
-   put the outputs at a rail. A 1 Gohm copy of the sensing capacitors from each output to the
-   control node closes that loop at DC and is open from a few kHz up.
-3. A secant search from 0.6 V diverged at ff, 70 °C, where about 1.5 nA of leakage into the
-   control node moves the right hold from +0.65 V to -0.15 V. A wide DC sweep of every hold
-   now brackets each stage's level first, and 10 mV sweeps with a secant step refine it, in one
-   to three sweeps.
-4. KLU hit singular matrices at 70 °C and ngspice's first Newton pass diverged, so the bench
-   uses the default solver with `noopiter` and gmin steps of 2.
-5. Injecting the common-mode loops of S1, S3 and S5 together moved another stage's margin by up
-   to 6° at tt (S1's common mode reaches VCMI through S2's sampling capacitors), so every
-   common-mode loop has a run of its own. Differential injections share one run, which matched
+1. The first operating point failed with NaN, because the S6 dummy's plates float while it
+   does not sample. 100 Mohm holds on them fixed it.
+2. Injecting the common-mode loops of S1, S3 and S5 together moved another stage's margin by up
+   to 6° at tt (S1's common mode reaches VCMI through S2's sampling capacitors), and sharing one
+   run among the booster_n common-mode loops moved them by up to 2.4°, so every common-mode
+   loop has a run of its own. Differential injections share one run, which matched
    single-stage runs within 1e-4.
-6. The common-mode loop's DC gain read about 33 dB high at the lowest frequency, inside the bend
+3. The common-mode loop's DC gain read about 33 dB high at the lowest frequency, inside the bend
    that the holds add, so the script reads the gain where the loop's phase is nearest zero.
+4. On the boosted stages the chokes never let the DC search finish at tt, 27 °C, and made
+   every iteration 3 to 6 times slower. Nodesets on the bias, OTA and booster nodes alone still
+   left Newton failing and gmin stepping taking about 3,330 iterations (19 to 28 s) an
+   analysis. Newton also needs a start on the decisions, the floating capacitor plates, the
+   ladder taps and VCM. With all of these at their design levels it converges in 54
+   iterations, about 2.7 s an analysis, and a run takes 81 to 129 s of one core.
+5. A booster output at a rail turns its cascode off, so the operating point has a dead
+   solution. Before any loop is written the deck checks every stage's output common mode
+   against VCM (1 mV), the cascode sources against VSETN and VSETP (60 mV) and every booster
+   output's distance from a rail (100 mV), and writes no loop file if one fails, so the script
+   fails. No run has failed it; starting S1's booster outputs at the opposite rails at ff,
+   70 °C still returned the working solution.
 
 ## Bias for the cascode gates
 
@@ -315,3 +319,40 @@ minutes of one core, against 14 for the first cut's bench. A 63-clock run that e
 running clocks, outside CI, fell from 1.72 µA just after PD to 1.55 µA after 63 clocks: VDDA
 decays with a time constant of about 5 µs towards the operating-point figure, from a node in
 the analog blocks.
+
+## Flash decisions taken while S6's output moved
+
+After the power-down changes to the clock generator the tt sndr run lost SNDR. A run that saved S6's output, the flash decisions and the
+phases showed the cause: the flash was strobed by SO, which rises 0.34 ns after P1 falls, and
+by then P1 has opened S6's feedback switches, so S6's output moves while the flash decides.
+The flash has no redundancy, and its decisions were off by up to 30 mV. The flash is now
+strobed as P1E falls (by P1EB), while S6 still holds its residue in feedback, and the tt run
+gave 48.36 dB again with SFDR 55.0 dB.
+
+## Stage decisions taken while the stage ahead let go of its residue
+
+With the flash strobe fixed, the ss sndr run (1.08 V, 0 °C) still gave 42.13 dB against 48.36 at
+tt. A run outside CI that saved every stage output and decision showed stage 1 within its
+redundancy, but a few samples in which S3 or S5 decided 0 for an input of about -70 mV, where
+the threshold is -31 mV. Their outputs then left the ±125 mV range, no later stage could bring
+them back, and the code stuck at 16 for inputs whose code is 14. The comparators were strobed by
+SO and SE, which rose 0.84 to 1.1 ns after the early phase at ss, and 0.3 ns after the strobe
+the output of the stage ahead had already moved by up to 47 mV, because its feedback switches
+had opened. The flip-around stages absorb only 31 mV.
+
+Two fixes were run at ss with the trapezoidal rule (see below), outside CI. SO and SE made
+from the early phases (NOR of P1E or P2E with the PD gate) gave 46.30 dB; the S2 to S6
+comparators strobed directly by P1EB and P2EB gave 46.93 dB. We took the first, because it keeps
+the strobes gated in PD and the cell ports as they were. The clockgen bench now gives the strobe
+0.23 to 0.52 ns after the early phase and 0.07 (ff) to 0.35 ns (ss) ahead of the main phase.
+
+## Transient step control
+
+With trtol = 15 the ss sndr run stopped at 82.6 ns with "timestep too small" once the new clock
+generator was in. Full sndr runs outside CI, one core each with five other runs on the machine,
+gave at tt 799 s with trtol = 7 (96,380 iterations), 722 s with trtol = 10 (86,211) and 511 s
+with trtol = 10 and method = trap (58,419), all with the same 64 codes. At ss, on the design before the
+strobe fix, trtol = 10 moved one code of 64 by one LSB (42.35 against 42.13 dB at trtol = 7). The trapezoidal rule stopped the ss run at 1.5 µs with "timestep too
+small" after singular matrices at a polysilicon resistor's internal node in the clock
+generator, so it is not used, and the whole-converter benches run with trtol = 10. The record
+now ends at 74.5 clocks, because the logic's latency fell by one clock.
