@@ -41,7 +41,9 @@ XMz bzp PA bzn VSS sg13_lv_nmos w=4u l=0.5u
 * DAC on the switched Cq
 * Three-device chains decode D from the comparator latches. In every chain the PAD device sits
 * next to the capacitor, so the inner nodes already sit at the reference when PAD rises.
-* D = 0 (DH differs from DL) shorts the two plates through long NMOS devices, which conduct near mid-rail.
+* D = 0 (DH differs from DL) shorts the two plates through long NMOS devices, which conduct near
+* mid-rail. They are 16 um wide, as in mdac_ug, where 4 um devices settled the short with a 5 ns
+* time constant at ss, 0 C.
 XMqup1 bqp PADB qu1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMqup2 qu1 DHB qu2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMqup3 qu2 DLB REFP VDDA sg13_lv_pmos w=8u l=0.13u
@@ -54,11 +56,11 @@ XMqpd3 qe2 DLB REFN VSS sg13_lv_nmos w=4u l=0.13u
 XMqnu1 bqn PADB qv1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMqnu2 qv1 DH qv2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMqnu3 qv2 DL REFP VDDA sg13_lv_pmos w=8u l=0.13u
-XMqs1 bqp PAD qs1 VSS sg13_lv_nmos w=4u l=0.5u
-XMqs2 qs1 DH qs2 VSS sg13_lv_nmos w=4u l=0.5u
-XMqs3 qs2 DLB bqn VSS sg13_lv_nmos w=4u l=0.5u
-XMqs4 qs1 DHB qs4 VSS sg13_lv_nmos w=4u l=0.5u
-XMqs5 qs4 DL bqn VSS sg13_lv_nmos w=4u l=0.5u
+XMqs1 bqp PAD qs1 VSS sg13_lv_nmos w=16u l=0.5u
+XMqs2 qs1 DH qs2 VSS sg13_lv_nmos w=16u l=0.5u
+XMqs3 qs2 DLB bqn VSS sg13_lv_nmos w=16u l=0.5u
+XMqs4 qs1 DHB qs4 VSS sg13_lv_nmos w=16u l=0.5u
+XMqs5 qs4 DL bqn VSS sg13_lv_nmos w=16u l=0.5u
 
 * decisions
 XCh INP INN TAPP TAPN STROBE DH DHB VDDA VSS comparator

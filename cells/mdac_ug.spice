@@ -41,7 +41,9 @@ XSf3n b3n FBN PA PAB VDDA VSS tgate wn=20u wp=60u l=0.2u ngn=2 ngp=8
 * Three-device chains decode D from the comparator latches. In every chain the PAD device sits
 * next to the capacitor, so the inner nodes already sit at the reference when PAD rises.
 * D = +1 puts the P plate on the positive reference, D = -1 on the negative one, and D = 0
-* (DH differs from DL) shorts the two plates through long NMOS devices, which conduct near mid-rail.
+* (DH differs from DL) shorts the two plates through long NMOS devices, which conduct near
+* mid-rail. They are 16 um wide, because at 4 um the short settled with a 5 ns time constant at
+* ss, 0 C, and left the residue 2.3 mV short for a 40 mV input.
 XMaup1 b1ap PADB au1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMaup2 au1 DHB au2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMaup3 au2 DLB REFP VDDA sg13_lv_pmos w=8u l=0.13u
@@ -54,11 +56,11 @@ XMapd3 ae2 DLB REFN VSS sg13_lv_nmos w=4u l=0.13u
 XManu1 b1an PADB av1 VDDA sg13_lv_pmos w=8u l=0.13u
 XManu2 av1 DH av2 VDDA sg13_lv_pmos w=8u l=0.13u
 XManu3 av2 DL REFP VDDA sg13_lv_pmos w=8u l=0.13u
-XMas1 b1ap PAD as1 VSS sg13_lv_nmos w=4u l=0.5u
-XMas2 as1 DH as2 VSS sg13_lv_nmos w=4u l=0.5u
-XMas3 as2 DLB b1an VSS sg13_lv_nmos w=4u l=0.5u
-XMas4 as1 DHB as4 VSS sg13_lv_nmos w=4u l=0.5u
-XMas5 as4 DL b1an VSS sg13_lv_nmos w=4u l=0.5u
+XMas1 b1ap PAD as1 VSS sg13_lv_nmos w=16u l=0.5u
+XMas2 as1 DH as2 VSS sg13_lv_nmos w=16u l=0.5u
+XMas3 as2 DLB b1an VSS sg13_lv_nmos w=16u l=0.5u
+XMas4 as1 DHB as4 VSS sg13_lv_nmos w=16u l=0.5u
+XMas5 as4 DL b1an VSS sg13_lv_nmos w=16u l=0.5u
 
 * The NMOS chains to REFBN are 0.5 um long, because in stage 2 REFBN is VCM. A 0.13 um NMOS
 * passes 0.6 V with about 140 kohm at ss, 0 C, which left stage 2's residue 8.9 mV short there.
@@ -74,11 +76,11 @@ XMbpd3 be2 DLB REFBN VSS sg13_lv_nmos w=8u l=0.5u
 XMbnu1 b1bn PADB bv1 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbnu2 bv1 DH bv2 VDDA sg13_lv_pmos w=8u l=0.13u
 XMbnu3 bv2 DL REFBP VDDA sg13_lv_pmos w=8u l=0.13u
-XMbs1 b1bp PAD bs1 VSS sg13_lv_nmos w=4u l=0.5u
-XMbs2 bs1 DH bs2 VSS sg13_lv_nmos w=4u l=0.5u
-XMbs3 bs2 DLB b1bn VSS sg13_lv_nmos w=4u l=0.5u
-XMbs4 bs1 DHB bs4 VSS sg13_lv_nmos w=4u l=0.5u
-XMbs5 bs4 DL b1bn VSS sg13_lv_nmos w=4u l=0.5u
+XMbs1 b1bp PAD bs1 VSS sg13_lv_nmos w=16u l=0.5u
+XMbs2 bs1 DH bs2 VSS sg13_lv_nmos w=16u l=0.5u
+XMbs3 bs2 DLB b1bn VSS sg13_lv_nmos w=16u l=0.5u
+XMbs4 bs1 DHB bs4 VSS sg13_lv_nmos w=16u l=0.5u
+XMbs5 bs4 DL b1bn VSS sg13_lv_nmos w=16u l=0.5u
 
 * decisions
 XCh INP INN TAPP TAPN STROBE DH DHB VDDA VSS comparator

@@ -356,3 +356,37 @@ strobe fix, trtol = 10 moved one code of 64 by one LSB (42.35 against 42.13 dB a
 small" after singular matrices at a polysilicon resistor's internal node in the clock
 generator, so it is not used, and the whole-converter benches run with trtol = 10. The record
 now ends at 74.5 clocks, because the logic's latency fell by one clock.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at three crossings that the specification's
+ranges allow (`make crossed`, sweeps/crossed.toml): ff_low (ff devices at 1.08 V and 70 °C,
+best-case passives), ff_wcs (ff devices at 1.32 V and 70 °C, worst-case passives) and ss_bcs (ss
+devices at 1.08 V and 0 °C, best-case passives). The residue and pm benches ran at 0, 27 and
+70 °C at each crossing, because their rows set the temperature. Nothing failed.
+
+| Bench | ff_low | ff_wcs | ss_bcs |
+|---|---|---|---|
+| ota_ac: gain, gain at ±125 mV, stage 3–6 gain (dB, least of 0/27/70 °C) | 76.8, 74.2, 52.4 | 82.9, 79.6, 63.9 | 75.9, 73.4, 51.9 |
+| switch: input switch R_on | 134 Ω | 80 Ω | 492.6 Ω |
+| ladder: tap error, wake, kick error | 1.36 mV, 121 ns, 4.2 mV | 0.69 mV, 188 ns, 4.7 mV | 1.30 mV, 120 ns, 5.0 mV |
+| offset (3 samples): sigma, worst, decision time | 3.4 mV, 4.3 mV, 1.07 ns | 2.9 mV, 2.95 mV, 0.82 ns | 3.2 mV, 4.15 mV, 1.44 ns |
+| clockgen: non-overlap, early lead, strobe lead | 1.03 ns, 0.50 ns, 0.12 ns | 1.04 ns, 0.40 ns, 0.08 ns | 1.34 ns, 0.80 ns, 0.30 ns |
+| cmfb_start: S1 common-mode error after 20 clocks | -33.2 mV | -29.5 mV | -23.5 mV |
+| residue (0/27/70 °C) | 0.036, 0.038, 0.040 % | 0.068, 0.068, 0.065 % | 0.117, 0.054, 0.045 % |
+| pm: least margin over 0/27/70 °C | 68.99° | 61.05° | 68.32° |
+
+The residue runs were made before the strobes moved to the early phases, which changes only
+when stage 1's comparators decide. In cmfb_start the
+common mode reaches its final level within 10 clocks at every crossing, with no lock-up.
+
+## Slow D = 0 short at the slow corner
+
+With the strobes moved, run B gave a stage-1 residue error of 0.458 % at ss, 0 °C (0.193 % at
+27 °C), all of it from one level: 40 mV with D = 0 came out 2.29 mV short, while every other
+level was within 0.4 mV. The saved output crept up through the whole amplification with a time
+constant of about 5 ns. For D = 0 the two C1 plates are shorted through three 4/0.5 µm NMOS in
+series, which pass about 0.6 V from a 1.08 V gate, close to threshold at ss and 0 °C, and they
+start conducting only when PAD rises about 3 ns into the phase. The same run with the old
+strobes gave 0.491 %, so the strobes were not the cause. With 16 µm devices in the D = 0
+chains the same bench gave 0.122 %, and the flip-around stages got the same width.
