@@ -13,11 +13,11 @@ Vpd pd_src 0 pwl(0 0 15n 0 15.2n {vdd} 112n {vdd} 112.2n 0 340n 0 340.2n {vdd} 3
 + 440n 0 440.2n {vdd})
 Rpd pd_src pd 50
 
-Xdut clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se clkd vdda 0 clockgen
+Xdut clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se fs clkd vdda 0 clockgen
 
 * loads from the stage cells: about 270 um of NMOS and 820 um of PMOS gate (L = 0.2 um) on each
-* main phase, 80 um and 250 um on each early phase, DAC gating, nine comparators a strobe and
-* the logic clock
+* main phase, 80 um and 250 um on each early phase, DAC gating, six comparators on each stage
+* strobe, three on the flash strobe and the logic clock
 XL1 p1 0 cap_cmim w=25.8u l=25.8u
 XL1b p1b 0 cap_cmim w=44.7u l=44.7u
 XL1e p1e 0 cap_cmim w=14.1u l=14.1u
@@ -30,8 +30,9 @@ XL2e p2e 0 cap_cmim w=14.1u l=14.1u
 XL2eb p2eb 0 cap_cmim w=24.4u l=24.4u
 XL2d p2d 0 cap_cmim w=8.1u l=8.1u
 XL2db p2db 0 cap_cmim w=8.1u l=8.1u
-XLso so 0 cap_cmim w=9.9u l=9.9u
-XLse se 0 cap_cmim w=9.9u l=9.9u
+XLso so 0 cap_cmim w=8.1u l=8.1u
+XLse se 0 cap_cmim w=8.1u l=8.1u
+XLfs fs 0 cap_cmim w=5.7u l=5.7u
 XLclkd clkd 0 cap_cmim w=5.7u l=5.7u
 
 * two more clockgens on their own supplies, with PD high from the start: one with CLK running and
@@ -42,16 +43,16 @@ Rclk3 clk3_src clk3 50
 Vpd3 pd3_src 0 {vdd}
 Rpd3 pd3_src pd3 50
 Vdd3 vdda3 0 {vdd}
-Xpd clk3 pd3 r1 r1b r1e r1eb r1d r1db r2 r2b r2e r2eb r2d r2db rso rse rclkd vdda3 0 clockgen
+Xpd clk3 pd3 r1 r1b r1e r1eb r1d r1db r2 r2b r2e r2eb r2d r2db rso rse rfs rclkd vdda3 0 clockgen
 Rclk4 0 clk4 50
 Vdd4 vdda4 0 {vdd}
-Xstill clk4 pd3 s1 s1b s1e s1eb s1d s1db s2 s2b s2e s2eb s2d s2db sso sse sclkd vdda4 0 clockgen
+Xstill clk4 pd3 s1 s1b s1e s1eb s1d s1db s2 s2b s2e s2eb s2d s2db sso sse sfs sclkd vdda4 0 clockgen
 .nodeset v(xpd.run)=0 v(xpd.runb)={vdd} v(xpd.pdb)={vdd} v(xpd.sb)=0
 .nodeset v(xstill.run)=0 v(xstill.runb)={vdd} v(xstill.pdb)={vdd} v(xstill.sb)=0
 
 .control
 save v(clk) v(vdda) v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(p2e) v(p2eb) v(p2d) v(p2db)
-+ v(so) v(se) v(clkd) v(r1) v(r2) v(s1) v(s2) i(vdd) i(vdd3) i(vdd4) i(vclk3)
++ v(so) v(se) v(fs) v(clkd) v(r1) v(r2) v(s1) v(s2) i(vdd) i(vdd3) i(vdd4) i(vclk3)
 * The 1 ns step cap leaves the edge times within 1 ps of a 50 ps cap.
 tran 1n 1.5u
 let half = v(vdda)[0]/2
@@ -67,6 +68,7 @@ meas tran p2eb_fall when v(p2eb)=$&half fall=1 td=210n
 meas tran p2_rise when v(p2)=$&half rise=1 td=210n
 meas tran p2b_fall when v(p2b)=$&half fall=1 td=210n
 meas tran so_rise when v(so)=$&half rise=1 td=210n
+meas tran fs_rise when v(fs)=$&half rise=1 td=210n
 meas tran p2d_rise when v(p2d)=$&half rise=1 td=210n
 meas tran p2_fall when v(p2)=$&half fall=1 td=240n
 meas tran p2b_rise when v(p2b)=$&half rise=1 td=240n
@@ -182,6 +184,10 @@ if strobe_lead2 < strobe_lead_min_ns
   let strobe_lead_min_ns = strobe_lead2
 end
 echo "strobe_lead_min_ns = $&strobe_lead_min_ns"
+let flash_strobe_after_early_ns = 1e9*(fs_rise - p1e_fall)
+echo "flash_strobe_after_early_ns = $&flash_strobe_after_early_ns"
+let flash_strobe_lead_ns = 1e9*(p1_fall - fs_rise)
+echo "flash_strobe_lead_ns = $&flash_strobe_lead_ns"
 let p1b_edge_ps = 1e12*p1b_edge
 let p2b_edge_ps = 1e12*p2b_edge
 echo "p1b_edge_ps = $&p1b_edge_ps"
@@ -248,7 +254,7 @@ echo "first_p1_ns = $&first_p1_ns"
 echo "last_p2_ns = $&last_p2_ns"
 echo "first_p1_low_ns = $&first_p1_low_ns"
 echo "final_p2_ns = $&final_p2_ns"
-let parked_high = v(p1) + v(p1e) + v(p1d) + v(p2) + v(p2e) + v(p2d) + v(so) + v(se) + v(clkd)
+let parked_high = v(p1) + v(p1e) + v(p1d) + v(p2) + v(p2e) + v(p2d) + v(so) + v(se) + v(fs) + v(clkd)
 let parked_low = 6*v(vdda) - v(p1b) - v(p1eb) - v(p1db) - v(p2b) - v(p2eb) - v(p2db)
 meas tran stray_high_a max parked_high from=85n to=110n
 meas tran stray_high_d max parked_high from=490n to=1.5u

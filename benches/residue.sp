@@ -28,7 +28,7 @@ Rclk clk_src clk 50
 Vpd pd 0 0
 
 * clocks, bias, references as in cocado_core
-Xclk clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se clkd vdda 0 clockgen
+Xclk clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se fs clkd vdda 0 clockgen
 Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
 Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 

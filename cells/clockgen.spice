@@ -1,5 +1,5 @@
 * clockgen: PD-gated two-phase non-overlapping clock with early, DAC and strobe phases
-.subckt clockgen CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE CLKD VDDA VSS
+.subckt clockgen CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE FS CLKD VDDA VSS
 
 * clock input gate, cg = NAND(CLK, run)
 * This NAND and the wake NOR below are the only gates on CLK, 1.8 fF together at ff. In PD run is
@@ -191,8 +191,8 @@ XMd2ip P2DB P2D VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XRdd2 P2B p2bdac VSS rppd w=0.5u l=33u
 XCdd2 p2bdac VSS cap_cmim w=10u l=10u
 
-* strobes, SO = NOR(P1E, pdb) for the S1, S3 and S5 comparators and SE = NOR(P2E, dis1) for
-* S2, S4 and S6
+* stage strobes, SO = NOR(P1E, pdb) for the S1, S3 and S5 comparators and SE = NOR(P2E, dis1)
+* for S2, S4 and S6
 * The strobes start from the early phases, so the comparators decide while the stage ahead still
 * holds its residue in feedback. Strobed after P1 and P2, they saw that output move by up to 47 mV
 * at ss, beyond the 31 mV that the flip-around stages' redundancy absorbs.
@@ -206,6 +206,15 @@ XMsep1 sex P2E VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 XMsep2 SE dis1 sex VDDA sg13_lv_pmos w=10u l=0.3u ng=2
 XMsen1 SE P2E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMsen2 SE dis1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+
+* flash strobe, FS = NOR(P1E, pdb), as SO but for the three flash comparators alone
+* The flash has no redundancy, so its strobe must come well before S6 lets go of its residue. On
+* SO's nine comparators it came too late, and on P1EB it was high in PD, where the flash latches
+* then flipped as S6's floating outputs drifted.
+XMfsp1 fsx P1E VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+XMfsp2 FS pdb fsx VDDA sg13_lv_pmos w=10u l=0.3u ng=2
+XMfsn1 FS P1E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMfsn2 FS pdb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * logic clock
 * Drives the logic's clock input. The PMOS is off in PD, so it is long.
@@ -228,4 +237,5 @@ CwP2D P2D VSS 60f
 CwP2DB P2DB VSS 60f
 CwSO SO VSS 60f
 CwSE SE VSS 60f
+CwFS FS VSS 60f
 .ends clockgen

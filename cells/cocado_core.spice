@@ -3,7 +3,7 @@
 + F0 F1 F2 CLKD VDDA VSS
 
 * clocks, bias, references
-Xclk CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE CLKD VDDA VSS clockgen
+Xclk CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE FS CLKD VDDA VSS clockgen
 Xbias IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS bias
 Xladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS ladder
 
@@ -31,12 +31,10 @@ Xs6 O5P O5N O6P O6N O6P O6N CM6 CM6 GN6P GN6N GN6P GN6N
 + REFP REFN VCM VCMI T17 T15 P2 P2B P2E P2EB P1 P1B P1D P1DB SE
 + VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH6 DL6 VDDA VSS mdac_fa
 
-* flash on S6's residue, strobed as P1E falls, while S6 still holds its residue in feedback
-* SO comes only after P1 has opened S6's feedback switches, and S6's output then moves by tens
-* of mV during the decision; the flash has no redundancy to absorb that.
-Xf0 O6P O6N T14 T18 P1EB F0 F0B VDDA VSS comparator
-Xf1 O6P O6N T16 T16 P1EB F1 F1B VDDA VSS comparator
-Xf2 O6P O6N T18 T14 P1EB F2 F2B VDDA VSS comparator
+* flash on S6's residue, strobed by FS soon after P1E falls, while S6 still holds its residue
+Xf0 O6P O6N T14 T18 FS F0 F0B VDDA VSS comparator
+Xf1 O6P O6N T16 T16 FS F1 F1B VDDA VSS comparator
+Xf2 O6P O6N T18 T14 FS F2 F2B VDDA VSS comparator
 
 * S6 dummy load, one flip-around stage input sampling in phi1
 * The flash's three comparators stand for that stage's two.

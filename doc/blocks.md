@@ -33,6 +33,7 @@ CLK is 20 MHz. Every phase is a VDDA-level signal made by clockgen, with its com
 | P2, P2B, P2E, P2EB, P2D, P2DB | the same for φ2 (CLK low) |
 | SO | strobe of S1, S3 and S5, rises at the fall of P1E, ahead of P1's fall, and falls as P1E rises |
 | SE | strobe of S2, S4 and S6, rises at the fall of P2E, ahead of P2's fall, and falls as P2E rises |
+| FS | strobe of the flash, as SO with a third of its load |
 | CLKD | CLK gated by PD, for the logic |
 
 In PD every phase, early phase, DAC phase and strobe is low (complements high) and CLKD is low.
@@ -46,7 +47,7 @@ DAC phase PAD.
 |---|---|---|---|---|---|
 | S1, S3, S5 | P1 | P1E | P2 | P2D | SO |
 | S2, S4, S6 | P2 | P2E | P1 | P1D | SE |
-| flash | | | | | P1EB |
+| flash | | | | | FS |
 
 ## Decisions
 
@@ -84,7 +85,7 @@ of ones. The corrected output is
 | cmfb | OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS |
 | mdac_ug | INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN BPOP BPON BPIP BPIN REFP REFN REFBP REFBN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBP VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC PD DH DL VDDA VSS |
 | mdac_fa | INP INN OUTP OUTN FBP FBN CMO CMI BNOP BNON BNIP BNIN REFP REFN VCM VCMI TAPP TAPN PS PSB PSE PSEB PA PAB PAD PADB STROBE VBN VBP VBPC VSETN VBBP VBBNS VBBNC PD DH DL VDDA VSS |
-| clockgen | CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE CLKD VDDA VSS |
+| clockgen | CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE FS CLKD VDDA VSS |
 | bias | IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS |
 | ladder | REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS |
 | cocado_core | INP INN REFP REFN IBIAS CLK PD DH1 DL1 DH2 DL2 DH3 DL3 DH4 DL4 DH5 DL5 DH6 DL6 F0 F1 F2 CLKD VDDA VSS |
