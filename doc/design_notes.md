@@ -360,8 +360,12 @@ gave at tt 799 s with trtol = 7 (96,380 iterations), 722 s with trtol = 10 (86,2
 with trtol = 10 and method = trap (58,419), all with the same 64 codes. At ss, on the design before the
 strobe fix, trtol = 10 moved one code of 64 by one LSB (42.35 against 42.13 dB at trtol = 7). The trapezoidal rule stopped the ss run at 1.5 µs with "timestep too
 small" after singular matrices at a polysilicon resistor's internal node in the clock
-generator, so it is not used, and the whole-converter benches run with trtol = 10. The record
-now ends at 74.5 clocks, because the logic's latency fell by one clock.
+generator, so it is not used. The whole-converter benches then ran with trtol = 10, until the flash strobe
+FS was added: run D (`signoff run` of commit 1fabc57) lost its ss sndr run to "timestep too
+small" 3.9 ns after the start, and 3-clock cuts of that run passed the start with trtol = 7 and
+8 but not 10. The sndr and sndr40 benches are back at trtol = 7, while wake, which starts in PD,
+ran at trtol = 10 at every corner in runs B and C and keeps it. The record now ends at 74.5
+clocks, because the logic's latency fell by one clock.
 
 ## Crossed corners
 
