@@ -23,17 +23,17 @@ cut's telescopic one.
      - serious
      - The pm bench opens every loop of all six stages. S6 drives a dummy equal to one
        flip-around stage input, and each OTA size is designed at the lightest load it drives.
-     - pm bench, row ota_pm, one margin printed for each loop. The bench has not yet finished
-       a run within its time, so the row is pending (partial tt run: S1 and S2 differential
-       loops about 89°)
+     - pm bench, row ota_pm, one margin printed for each of the 28 loops (every stage's
+       differential and common-mode loop and every booster loop) at the nine corner and
+       temperature points
    * - 2
      - The common-mode loop could not be opened. The CMFB senses the OTA side of the OUT/FB
        break, so an injection there sees about −24 dB at every frequency and no crossover.
      - serious
-     - The stage cells bring out CMO/CMI as a port pair, and pm breaks it with the switched
-       capacitors frozen in amplification, at a DC point from a settled transient.
-     - pm bench, common-mode margins of every stage (pending with the row ota_pm; partial tt
-       run: S1 common-mode loop 99.8°)
+     - The stage cells bring out CMO/CMI as a port pair (and each booster's output as BNO/BNI
+       and BPO/BPI), and pm breaks it with the switched capacitors frozen in amplification, at
+       an operating point that the bench checks before it writes any loop.
+     - pm bench, common-mode margins of every stage and booster, each in a run of its own
    * - 3
      - The SNDR run started like a wake-up. The CMFB control node has no DC path, so 15
        clocks of CMFB convergence and 6 of pipeline fill met only 8 lead-in clocks, and one
@@ -55,14 +55,15 @@ cut's telescopic one.
        the logic alone at ff, 70 °C.
      - serious
      - The flow fills with sg13g2_fill only, and pd simulates the logic as kit cells.
-       Budgets are 0.8 µA analog, 1.0 µA logic and 0.2 µA clock input.
+       Budgets are 0.8 µA analog, 1.0 µA logic and 0.2 µA clock input, since replaced by
+       those of row 15.
      - pd bench, row pd_current (synthesised netlist; the routed one once the flow exists)
    * - 6
      - CI took 55 to 60 minutes on 8 cores, with each long run within 8% of the default
        time-out.
      - serious
-     - Budgets of 900 MOSFETs and 1,200 iterations a clock, circuit faults only on short
-       benches, and minutes = 60 on long benches.
+     - Budgets of 900 MOSFETs (1,050 since row 14) and 1,200 iterations a clock, circuit
+       faults only on short benches, and minutes = 60 on long benches.
      - CI wall time and MOSFET count in the README
    * - 7
      - With C3 shorted while sampling, the OTA input common mode in S1 and S2 stepped 17 mV

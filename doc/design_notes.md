@@ -251,8 +251,8 @@ vntol = 1e-5 135 s, itl4 = 40 138 s. chgtol = 1e-13 gave 39 s on that cut, but o
 boosted run the transient stopped at 1.05 µs of 3.8 µs without an error message, so it is not
 used. The whole boosted sndr run at tt took 13.3 minutes with trtol = 7 and the default
 solver, ff took 13.0 minutes with KLU, and tt took 10.9 minutes with KLU and trtol = 15, with
-the same 64 codes as at trtol = 7. The sndr, sndr40 and wake benches now run with KLU and
-trtol = 15. Method trap was not taken further, and its accuracy on the record was not checked.
+the same 64 codes as at trtol = 7. The sndr, sndr40 and wake benches then ran with KLU and
+trtol = 15, until that stopped an ss run (see "Transient step control" below).
 
 ## Solver error of the SNDR record
 
