@@ -322,18 +322,19 @@ the analog blocks.
 
 ## Flash decisions taken while S6's output moved
 
-After the power-down changes to the clock generator the tt sndr run lost SNDR. A run that saved S6's output, the flash decisions and the
-phases showed the cause: the flash was strobed by SO, which rises 0.34 ns after P1 falls, and
-by then P1 has opened S6's feedback switches, so S6's output moves while the flash decides.
-The flash has no redundancy, and its decisions were off by up to 30 mV. The flash was then
-strobed by P1EB, as P1E falls, while S6 still holds its residue in feedback, and the tt run
-gave 48.36 dB again with SFDR 55.0 dB. But P1EB is high in PD, so the flash comparators stayed in
-evaluation there while S6's floating outputs drifted. In run C (`signoff run` of commit 5409398, stopped in the same way) one flash latch flipped inside
-the pd bench's first window, which drew 50 µA on average, and in run B the flash added 0.2 µA
-to VDDA. The flash now has its own strobe FS, a NOR of P1E and the PD gate like SO, with a
-third of SO's load. It rises 0.21 to 0.41 ns after P1E falls and 0.14 (ff) to 0.51 ns (ss)
-before P1 falls (clockgen bench), and the pd bench at ff, 70 °C gave 1.30 µA (VDDA 0.51 µA) with
-its two windows within 0.001 %.
+After the power-down changes to the clock generator the tt sndr run lost SNDR. A run that saved
+S6's output, the flash decisions and the phases showed the cause: the flash was strobed by SO,
+which rises 0.34 ns after P1 falls, and by then P1 has opened S6's feedback switches, so S6's
+output moves while the flash decides. The flash has no redundancy, and its decisions were off by
+up to 30 mV. The flash was then strobed by P1EB, as P1E falls, while S6 still holds its residue
+in feedback, and the tt run gave 48.36 dB again with SFDR 55.0 dB. But P1EB is high in PD, so
+the flash comparators stayed in evaluation there while S6's floating outputs drifted. In run C
+(`signoff run` of commit 5409398, stopped once its whole-converter runs had ended) one flash
+latch flipped inside the pd bench's first window, which drew 50 µA on average, and in run B
+(commit f59c73f, stopped in the same way) the flash added 0.2 µA to VDDA. The flash now has its
+own strobe FS, a NOR of P1E and the PD gate like SO, with a third of SO's load. It rises 0.21 to
+0.41 ns after P1E falls and 0.14 (ff) to 0.51 ns (ss) before P1 falls (clockgen bench), and the
+pd bench at ff, 70 °C gave 1.30 µA (VDDA 0.51 µA) with its two windows within 0.001 %.
 
 ## Stage decisions taken while the stage ahead let go of its residue
 
@@ -392,8 +393,7 @@ common mode reaches its final level within 10 clocks at every crossing, with no 
 
 ## Slow D = 0 short at the slow corner
 
-With the strobes moved, run B (`signoff run` of commit f59c73f, stopped once its whole-converter
-runs had ended) gave a stage-1 residue error of 0.458 % at ss, 0 °C (0.193 % at
+With the strobes moved, run B gave a stage-1 residue error of 0.458 % at ss, 0 °C (0.193 % at
 27 °C), all of it from one level: 40 mV with D = 0 came out 2.29 mV short, while every other
 level was within 0.4 mV. The saved output crept up through the whole amplification with a time
 constant of about 5 ns. For D = 0 the two C1 plates are shorted through three 4/0.5 µm NMOS in
