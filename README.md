@@ -26,9 +26,11 @@ doc/design_review.rst, and the design failures met so far in doc/design_notes.md
 
 All figures are from transistor-level ngspice runs of the schematic (no block is drawn yet),
 except the logic rows, which are Icarus runs. Run E is `signoff run signoff/cocado.toml` on
-commit 0393151 (2026-12-20, 8 cores, 29.4 minutes of wall time). The figures of a row with
-several corners or temperatures are listed in that order, and the margin is taken from the worst
-of them.
+commit 0393151 (2026-12-20, 8 cores, 29.4 minutes of wall time). `bash .ci/run` with an empty
+HOME on a clean clone of commit 96c71c2 (the same circuits and benches) gave every figure below
+again, unchanged, ending SIGNOFF OPEN in 1,805 s of wall time and 155.3 core-minutes of CPU.
+The figures of a row with several corners or temperatures are listed in that order, and the
+margin is taken from the worst of them.
 
 | Row | Limit | Figure | Margin | Run |
 |---|---|---|---|---|
