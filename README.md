@@ -32,25 +32,25 @@ again, unchanged, ending SIGNOFF OPEN in 1,805 s of wall time and 155.3 core-min
 The figures of a row with several corners or temperatures are listed in that order, and the
 margin is taken from the worst of them.
 
-| Row | Limit | Figure | Margin | Run |
-|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.097 / 0.101 / 0.110 %; ss 0.121 / 0.104 / 0.095 %; ff 0.150 / 0.157 / 0.172 % (0/27/70 °C) | 0.078 % (ff, 70 °C) | E, met |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 64.0 / 66.3 / 70.0°; ss 62.5 / 65.0 / 69.2°; ff 66.8 / 69.3 / 72.2° | 7.5° (ss, 0 °C) | E, met |
-| sndr_tt | ≥ 45 dB | 48.45 dB (SFDR 57.4 dB) | 3.45 dB | E, met |
-| sndr | ≥ 43 dB | 48.45 / 45.47 / 48.57 dB (SFDR 57.4 / 54.9 / 57.9 dB) | 2.47 dB (ss) | E, met |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | E, met |
-| pd_current | ≤ 2 µA | 1.30 µA (VDDA 0.51, VDDD 0.79) at ff, 70 °C | 0.70 µA | E, met |
-| power | ≤ 5 mW | 2.08 mW at tt (ss 1.73, ff 2.48) | 2.92 mW | E, met |
-| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | E, met |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | E, met |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 (Icarus, RTL) | | E, met |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | pending |
-| model_sndr and model agreement ≤ 1.5 dB, model_enob (stretch) | | not built | | pending |
-| sndr_40msps (stretch) | ≥ 40 dB | 38.28 dB at tt (SFDR 47.3 dB) | -1.72 dB | E, unmet, gates nothing |
-| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | E, met |
-| ota_gain (own row) | ≥ 66 dB | least 78.0 dB (ss, 70 °C), table below | 12.0 dB | E, met |
-| ota_gain_swing (own row) | ≥ 60 dB | least 72.7 dB (ss, 70 °C) | 12.7 dB | E, met |
-| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.6 dB (ss, 70 °C) | 8.6 dB | E, met |
+| Row | Limit | Figure | Margin | From | Run |
+|---|---|---|---|---|---|
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.097 / 0.101 / 0.110 %; ss 0.121 / 0.104 / 0.095 %; ff 0.150 / 0.157 / 0.172 % (0/27/70 °C) | 0.078 % (ff, 70 °C) | schematic | E, met |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 64.0 / 66.3 / 70.0°; ss 62.5 / 65.0 / 69.2°; ff 66.8 / 69.3 / 72.2° | 7.5° (ss, 0 °C) | schematic | E, met |
+| sndr_tt | ≥ 45 dB | 48.45 dB (SFDR 57.4 dB) | 3.45 dB | schematic | E, met |
+| sndr | ≥ 43 dB | 48.45 / 45.47 / 48.57 dB (SFDR 57.4 / 54.9 / 57.9 dB) | 2.47 dB (ss) | schematic | E, met |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | schematic | E, met |
+| pd_current | ≤ 2 µA | 1.30 µA (VDDA 0.51, VDDD 0.79) at ff, 70 °C | 0.70 µA | schematic | E, met |
+| power | ≤ 5 mW | 2.08 mW at tt (ss 1.73, ff 2.48) | 2.92 mW | schematic | E, met |
+| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | E, met |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | E, met |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | E, met |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
+| model_sndr and model agreement ≤ 1.5 dB, model_enob (stretch) | | not built | | model | pending |
+| sndr_40msps (stretch) | ≥ 40 dB | 38.28 dB at tt (SFDR 47.3 dB) | -1.72 dB | schematic | E, unmet, gates nothing |
+| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | E, met |
+| ota_gain (own row) | ≥ 66 dB | least 78.0 dB (ss, 70 °C), table below | 12.0 dB | schematic | E, met |
+| ota_gain_swing (own row) | ≥ 60 dB | least 72.7 dB (ss, 70 °C) | 12.7 dB | schematic | E, met |
+| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.6 dB (ss, 70 °C) | 8.6 dB | schematic | E, met |
 
 The pm bench opens 28 loops at each point: every stage's differential and common-mode loop and
 every booster's differential and common-mode loop. In run E its least margin was S1's booster_p
