@@ -47,8 +47,8 @@ Xs2 o1p o1n o2p o2n o2p o2n cm2 cm2 gn2p gn2n gn2p gn2n gp2p gp2n gp2p gp2n
 * discharged with both plates at 0 V, which turns the OTA loads fully on.
 .ic v(vbn)=0 v(vbp)={vdd} v(vbpc)={vdd} v(vcmi)=0 v(vsetn)=0 v(vsetp)=0 v(vbbp)={vdd} v(vbbn)=0
 .ic v(gn1p)=0 v(gn1n)=0 v(gp1p)={vdd} v(gp1n)={vdd} v(gn2p)=0 v(gn2n)=0 v(gp2p)={vdd} v(gp2n)={vdd}
-.ic v(cm1)=0 v(o1p)=0 v(o1n)=0 v(xs1.xf.tp)=0 v(xs1.xf.bp)=0 v(xs1.xf.tn)=0 v(xs1.xf.bn)=0
-.ic v(cm2)=0 v(o2p)=0 v(o2n)=0 v(xs2.xf.tp)=0 v(xs2.xf.bp)=0 v(xs2.xf.tn)=0 v(xs2.xf.bn)=0
+.ic v(cm1)=0 v(o1p)=0 v(o1n)=0 v(xs1.xf_tp)=0 v(xs1.xf_bp)=0 v(xs1.xf_tn)=0 v(xs1.xf_bn)=0
+.ic v(cm2)=0 v(o2p)=0 v(o2n)=0 v(xs2.xf_tp)=0 v(xs2.xf_bp)=0 v(xs2.xf_tn)=0 v(xs2.xf_bn)=0
 .ic v(xs1.sump)=0.6 v(xs1.sumn)=0.6 v(xs2.sump)=0.6 v(xs2.sumn)=0.6
 .ic v(dh1)=0 v(xs1.dhb)={vdd} v(dl1)={vdd} v(xs1.dlb)=0
 .ic v(dh2)=0 v(xs2.dhb)={vdd} v(dl2)={vdd} v(xs2.dlb)=0

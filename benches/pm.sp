@@ -284,12 +284,12 @@ Lf2 f2 0 1g
 * stage 1
 .nodeset v(o1p)=0.6 v(o1n)=0.6 v(f1p)=0.6 v(f1n)=0.6 v(cmo1)={level_cmi} v(cmi1)={level_cmi}
 .nodeset v(h1)={2*level_cmi-0.6} v(xs1.sump)={level_vcmi} v(xs1.sumn)={level_vcmi}
-.nodeset v(xs1.xa.tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns}
+.nodeset v(xs1.xa_tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns}
 .nodeset v(xs1.psp)={level_ps} v(xs1.psn)={level_ps} v(gn1p)={level_ng} v(gn1n)={level_ng}
-.nodeset v(bni1p)={level_ng} v(bni1n)={level_ng} v(xs1.xbn.tail)={level_bntail}
-.nodeset v(xs1.xbn.fp)={level_bnf} v(xs1.xbn.fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
-.nodeset v(bpi1p)={level_pg} v(bpi1n)={level_pg} v(xs1.xbp.tail)={level_bptail}
-.nodeset v(xs1.xbp.fp)={level_bpf} v(xs1.xbp.fn)={level_bpf}
+.nodeset v(bni1p)={level_ng} v(bni1n)={level_ng} v(xs1.xbn_tail)={level_bntail}
+.nodeset v(xs1.xbn_fp)={level_bnf} v(xs1.xbn_fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
+.nodeset v(bpi1p)={level_pg} v(bpi1n)={level_pg} v(xs1.xbp_tail)={level_bptail}
+.nodeset v(xs1.xbp_fp)={level_bpf} v(xs1.xbp_fn)={level_bpf}
 .nodeset v(dh1)=0 v(dl1)={vdd} v(xs1.dhb)={vdd} v(xs1.dlb)=0
 .nodeset v(xs1.b1ap)=0.6 v(xs1.b1an)=0.6 v(xs1.b1bp)=0.6 v(xs1.b1bn)=0.6
 .nodeset v(xs1.b2p)=0.6 v(xs1.b2n)=0.6 v(xs1.b3p)=0.6 v(xs1.b3n)=0.6
@@ -297,12 +297,12 @@ Lf2 f2 0 1g
 * stage 2
 .nodeset v(o2p)=0.6 v(o2n)=0.6 v(f2p)=0.6 v(f2n)=0.6 v(cmo2)={level_cmi} v(cmi2)={level_cmi}
 .nodeset v(h2)={2*level_cmi-0.6} v(xs2.sump)={level_vcmi} v(xs2.sumn)={level_vcmi}
-.nodeset v(xs2.xa.tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns}
+.nodeset v(xs2.xa_tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns}
 .nodeset v(xs2.psp)={level_ps} v(xs2.psn)={level_ps} v(gn2p)={level_ng} v(gn2n)={level_ng}
-.nodeset v(bni2p)={level_ng} v(bni2n)={level_ng} v(xs2.xbn.tail)={level_bntail}
-.nodeset v(xs2.xbn.fp)={level_bnf} v(xs2.xbn.fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
-.nodeset v(bpi2p)={level_pg} v(bpi2n)={level_pg} v(xs2.xbp.tail)={level_bptail}
-.nodeset v(xs2.xbp.fp)={level_bpf} v(xs2.xbp.fn)={level_bpf}
+.nodeset v(bni2p)={level_ng} v(bni2n)={level_ng} v(xs2.xbn_tail)={level_bntail}
+.nodeset v(xs2.xbn_fp)={level_bnf} v(xs2.xbn_fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
+.nodeset v(bpi2p)={level_pg} v(bpi2n)={level_pg} v(xs2.xbp_tail)={level_bptail}
+.nodeset v(xs2.xbp_fp)={level_bpf} v(xs2.xbp_fn)={level_bpf}
 .nodeset v(dh2)=0 v(dl2)={vdd} v(xs2.dhb)={vdd} v(xs2.dlb)=0
 .nodeset v(xs2.b1ap)=0.6 v(xs2.b1an)=0.6 v(xs2.b1bp)=0.6 v(xs2.b1bn)=0.6
 .nodeset v(xs2.b2p)=0.6 v(xs2.b2n)=0.6 v(xs2.b3p)=0.6 v(xs2.b3n)=0.6

@@ -75,26 +75,26 @@ Xdummy o2p o2n vcmi p1 p1b p1e p1eb vdda 0 fa_dummy
 + v(vsetn)={level_vsetn} v(vbbp)={level_vbbp} v(vbbns)={level_vbbns} v(vbbnc)={level_vbbnc}
 + v(vsetp)={level_vsetp} v(vbbn)={level_vbbn} v(vbbps)={level_vbbps} v(vbbpc)={level_vbbpc}
 .ic v(xs1.sump)={level_vcmi} v(xs1.sumn)={level_vcmi} v(o1p)=0.6 v(o1n)=0.6 v(cm1)={level_cmi}
-+ v(xs1.xf.tp)={level_vbp} v(xs1.xf.tn)={level_vbp} v(xs1.xf.bp)=0.6 v(xs1.xf.bn)=0.6
-+ v(xs1.xa.tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns} v(gn1p)={level_ng}
-+ v(gn1n)={level_ng} v(xs1.psp)={level_ps} v(xs1.psn)={level_ps} v(xs1.xbn.tail)={level_bntail}
-+ v(xs1.xbn.fp)={level_bnf} v(xs1.xbn.fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
-+ v(xs1.xbp.tail)={level_bptail} v(xs1.xbp.fp)={level_bpf} v(xs1.xbp.fn)={level_bpf}
++ v(xs1.xf_tp)={level_vbp} v(xs1.xf_tn)={level_vbp} v(xs1.xf_bp)=0.6 v(xs1.xf_bn)=0.6
++ v(xs1.xa_tail)={level_tail} v(xs1.nsp)={level_ns} v(xs1.nsn)={level_ns} v(gn1p)={level_ng}
++ v(gn1n)={level_ng} v(xs1.psp)={level_ps} v(xs1.psn)={level_ps} v(xs1.xbn_tail)={level_bntail}
++ v(xs1.xbn_fp)={level_bnf} v(xs1.xbn_fn)={level_bnf} v(gp1p)={level_pg} v(gp1n)={level_pg}
++ v(xs1.xbp_tail)={level_bptail} v(xs1.xbp_fp)={level_bpf} v(xs1.xbp_fn)={level_bpf}
 .ic v(xs2.sump)={level_vcmi} v(xs2.sumn)={level_vcmi} v(o2p)=0.6 v(o2n)=0.6 v(cm2)={level_cmi}
-+ v(xs2.xf.tp)={level_vbp} v(xs2.xf.tn)={level_vbp} v(xs2.xf.bp)=0.6 v(xs2.xf.bn)=0.6
-+ v(xs2.xa.tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns} v(gn2p)={level_ng}
-+ v(gn2n)={level_ng} v(xs2.psp)={level_ps} v(xs2.psn)={level_ps} v(xs2.xbn.tail)={level_bntail}
-+ v(xs2.xbn.fp)={level_bnf} v(xs2.xbn.fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
-+ v(xs2.xbp.tail)={level_bptail} v(xs2.xbp.fp)={level_bpf} v(xs2.xbp.fn)={level_bpf}
++ v(xs2.xf_tp)={level_vbp} v(xs2.xf_tn)={level_vbp} v(xs2.xf_bp)=0.6 v(xs2.xf_bn)=0.6
++ v(xs2.xa_tail)={level_tail} v(xs2.nsp)={level_ns} v(xs2.nsn)={level_ns} v(gn2p)={level_ng}
++ v(gn2n)={level_ng} v(xs2.psp)={level_ps} v(xs2.psn)={level_ps} v(xs2.xbn_tail)={level_bntail}
++ v(xs2.xbn_fp)={level_bnf} v(xs2.xbn_fn)={level_bnf} v(gp2p)={level_pg} v(gp2n)={level_pg}
++ v(xs2.xbp_tail)={level_bptail} v(xs2.xbp_fp)={level_bpf} v(xs2.xbp_fn)={level_bpf}
 .ic v(xdummy.tp)={level_vcmi} v(xdummy.tn)={level_vcmi}
 
 * comparators in reset with D = -1 held, which the first level gives
 .ic v(dh1)=0 v(xs1.dhb)={vdd} v(dl1)=0 v(xs1.dlb)={vdd}
 + v(dh2)=0 v(xs2.dhb)={vdd} v(dl2)=0 v(xs2.dlb)={vdd}
-.ic v(xs1.xch.outx)={vdd} v(xs1.xch.outy)={vdd} v(xs1.xch.x)={vdd} v(xs1.xch.y)={vdd}
-+ v(xs1.xcl.outx)={vdd} v(xs1.xcl.outy)={vdd} v(xs1.xcl.x)={vdd} v(xs1.xcl.y)={vdd}
-+ v(xs2.xch.outx)={vdd} v(xs2.xch.outy)={vdd} v(xs2.xch.x)={vdd} v(xs2.xch.y)={vdd}
-+ v(xs2.xcl.outx)={vdd} v(xs2.xcl.outy)={vdd} v(xs2.xcl.x)={vdd} v(xs2.xcl.y)={vdd}
+.ic v(xs1.xch_outx)={vdd} v(xs1.xch_outy)={vdd} v(xs1.xch_x)={vdd} v(xs1.xch_y)={vdd}
++ v(xs1.xcl_outx)={vdd} v(xs1.xcl_outy)={vdd} v(xs1.xcl_x)={vdd} v(xs1.xcl_y)={vdd}
++ v(xs2.xch_outx)={vdd} v(xs2.xch_outy)={vdd} v(xs2.xch_x)={vdd} v(xs2.xch_y)={vdd}
++ v(xs2.xcl_outx)={vdd} v(xs2.xcl_outy)={vdd} v(xs2.xcl_x)={vdd} v(xs2.xcl_y)={vdd}
 
 .control
 save v(p1e) v(p2e) v(inp) v(inn) v(refp) v(refn) v(o1p) v(o1n) v(dh1) v(dl1)

@@ -62,25 +62,25 @@ Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 co
 + v(xadc.xcore.vsetp)={level_vsetp} v(xadc.xcore.vbbn)={level_vbbn}
 + v(xadc.xcore.vbbps)={level_vbbps} v(xadc.xcore.vbbpc)={level_vbbpc}
 .ic v(xadc.xcore.xs1.sump)={level_vcmi} v(xadc.xcore.xs1.sumn)={level_vcmi} v(xadc.xcore.o1p)=0.6
-+ v(xadc.xcore.o1n)=0.6 v(xadc.xcore.cm1)={level_cmi} v(xadc.xcore.xs1.xf.tp)={level_vbp}
-+ v(xadc.xcore.xs1.xf.tn)={level_vbp} v(xadc.xcore.xs1.xf.bp)=0.6 v(xadc.xcore.xs1.xf.bn)=0.6
-+ v(xadc.xcore.xs1.xa.tail)={level_tail} v(xadc.xcore.xs1.nsp)={level_ns}
++ v(xadc.xcore.o1n)=0.6 v(xadc.xcore.cm1)={level_cmi} v(xadc.xcore.xs1.xf_tp)={level_vbp}
++ v(xadc.xcore.xs1.xf_tn)={level_vbp} v(xadc.xcore.xs1.xf_bp)=0.6 v(xadc.xcore.xs1.xf_bn)=0.6
++ v(xadc.xcore.xs1.xa_tail)={level_tail} v(xadc.xcore.xs1.nsp)={level_ns}
 + v(xadc.xcore.xs1.nsn)={level_ns} v(xadc.xcore.gn1p)={level_ng} v(xadc.xcore.gn1n)={level_ng}
 + v(xadc.xcore.xs1.psp)={level_ps} v(xadc.xcore.xs1.psn)={level_ps}
-+ v(xadc.xcore.xs1.xbn.tail)={level_bntail} v(xadc.xcore.xs1.xbn.fp)={level_bnf}
-+ v(xadc.xcore.xs1.xbn.fn)={level_bnf} v(xadc.xcore.gp1p)={level_pg} v(xadc.xcore.gp1n)={level_pg}
-+ v(xadc.xcore.xs1.xbp.tail)={level_bptail} v(xadc.xcore.xs1.xbp.fp)={level_bpf}
-+ v(xadc.xcore.xs1.xbp.fn)={level_bpf}
++ v(xadc.xcore.xs1.xbn_tail)={level_bntail} v(xadc.xcore.xs1.xbn_fp)={level_bnf}
++ v(xadc.xcore.xs1.xbn_fn)={level_bnf} v(xadc.xcore.gp1p)={level_pg} v(xadc.xcore.gp1n)={level_pg}
++ v(xadc.xcore.xs1.xbp_tail)={level_bptail} v(xadc.xcore.xs1.xbp_fp)={level_bpf}
++ v(xadc.xcore.xs1.xbp_fn)={level_bpf}
 .ic v(xadc.xcore.xs2.sump)={level_vcmi} v(xadc.xcore.xs2.sumn)={level_vcmi} v(xadc.xcore.o2p)=0.6
-+ v(xadc.xcore.o2n)=0.6 v(xadc.xcore.cm2)={level_cmi} v(xadc.xcore.xs2.xf.tp)={level_vbp}
-+ v(xadc.xcore.xs2.xf.tn)={level_vbp} v(xadc.xcore.xs2.xf.bp)=0.6 v(xadc.xcore.xs2.xf.bn)=0.6
-+ v(xadc.xcore.xs2.xa.tail)={level_tail} v(xadc.xcore.xs2.nsp)={level_ns}
++ v(xadc.xcore.o2n)=0.6 v(xadc.xcore.cm2)={level_cmi} v(xadc.xcore.xs2.xf_tp)={level_vbp}
++ v(xadc.xcore.xs2.xf_tn)={level_vbp} v(xadc.xcore.xs2.xf_bp)=0.6 v(xadc.xcore.xs2.xf_bn)=0.6
++ v(xadc.xcore.xs2.xa_tail)={level_tail} v(xadc.xcore.xs2.nsp)={level_ns}
 + v(xadc.xcore.xs2.nsn)={level_ns} v(xadc.xcore.gn2p)={level_ng} v(xadc.xcore.gn2n)={level_ng}
 + v(xadc.xcore.xs2.psp)={level_ps} v(xadc.xcore.xs2.psn)={level_ps}
-+ v(xadc.xcore.xs2.xbn.tail)={level_bntail} v(xadc.xcore.xs2.xbn.fp)={level_bnf}
-+ v(xadc.xcore.xs2.xbn.fn)={level_bnf} v(xadc.xcore.gp2p)={level_pg} v(xadc.xcore.gp2n)={level_pg}
-+ v(xadc.xcore.xs2.xbp.tail)={level_bptail} v(xadc.xcore.xs2.xbp.fp)={level_bpf}
-+ v(xadc.xcore.xs2.xbp.fn)={level_bpf}
++ v(xadc.xcore.xs2.xbn_tail)={level_bntail} v(xadc.xcore.xs2.xbn_fp)={level_bnf}
++ v(xadc.xcore.xs2.xbn_fn)={level_bnf} v(xadc.xcore.gp2p)={level_pg} v(xadc.xcore.gp2n)={level_pg}
++ v(xadc.xcore.xs2.xbp_tail)={level_bptail} v(xadc.xcore.xs2.xbp_fp)={level_bpf}
++ v(xadc.xcore.xs2.xbp_fn)={level_bpf}
 .ic v(xadc.xcore.xs3.sump)={level_vcmi} v(xadc.xcore.xs3.sumn)={level_vcmi} v(xadc.xcore.o3p)=0.6
 + v(xadc.xcore.o3n)=0.6 v(xadc.xcore.cm3)={level_cmi} v(xadc.xcore.xs3.xf.tp)={level_vbp}
 + v(xadc.xcore.xs3.xf.tn)={level_vbp} v(xadc.xcore.xs3.xf.bp)=0.6 v(xadc.xcore.xs3.xf.bn)=0.6

@@ -30,10 +30,10 @@ Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 co
 
 * CMFB discharged: capacitors and control nodes at zero. The run starts with uic, so every
 * other node (bias lines, VCMI, booster and cascode nodes) starts at 0 V too.
-.ic v(xadc.xcore.cm1)=0 v(xadc.xcore.xs1.xf.tp)=0 v(xadc.xcore.xs1.xf.tn)=0
-+ v(xadc.xcore.xs1.xf.bp)=0 v(xadc.xcore.xs1.xf.bn)=0 v(xadc.xcore.o1p)=0 v(xadc.xcore.o1n)=0
-.ic v(xadc.xcore.cm2)=0 v(xadc.xcore.xs2.xf.tp)=0 v(xadc.xcore.xs2.xf.tn)=0
-+ v(xadc.xcore.xs2.xf.bp)=0 v(xadc.xcore.xs2.xf.bn)=0 v(xadc.xcore.o2p)=0 v(xadc.xcore.o2n)=0
+.ic v(xadc.xcore.cm1)=0 v(xadc.xcore.xs1.xf_tp)=0 v(xadc.xcore.xs1.xf_tn)=0
++ v(xadc.xcore.xs1.xf_bp)=0 v(xadc.xcore.xs1.xf_bn)=0 v(xadc.xcore.o1p)=0 v(xadc.xcore.o1n)=0
+.ic v(xadc.xcore.cm2)=0 v(xadc.xcore.xs2.xf_tp)=0 v(xadc.xcore.xs2.xf_tn)=0
++ v(xadc.xcore.xs2.xf_bp)=0 v(xadc.xcore.xs2.xf_bn)=0 v(xadc.xcore.o2p)=0 v(xadc.xcore.o2n)=0
 .ic v(xadc.xcore.cm3)=0 v(xadc.xcore.xs3.xf.tp)=0 v(xadc.xcore.xs3.xf.tn)=0
 + v(xadc.xcore.xs3.xf.bp)=0 v(xadc.xcore.xs3.xf.bn)=0 v(xadc.xcore.o3p)=0 v(xadc.xcore.o3n)=0
 .ic v(xadc.xcore.cm4)=0 v(xadc.xcore.xs4.xf.tp)=0 v(xadc.xcore.xs4.xf.tn)=0

@@ -28,10 +28,4 @@ XMkn GN VBNC fn VSS sg13_lv_nmos w=2u l=0.3u
 * one 4/2 um unit of VBP; long for the output resistance that sets the gain
 XMlp GP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 XMln GN VBP VDDA VDDA sg13_lv_pmos w=4u l=2u
-
-* estimated wire loads: 20 um of Metal2 from each pin to the OTA beside it, at 0.1 fF/um
-Cwsp SP VSS 2f
-Cwsn SN VSS 2f
-Cwgp GP VSS 2f
-Cwgn GN VSS 2f
 .ends booster_n

@@ -28,10 +28,4 @@ XMkn GN VBPC fn VDDA sg13_lv_pmos w=2u l=0.3u
 * one 2/4 um unit of VBN; long for the output resistance that sets the gain
 XMlp GP VBN VSS VSS sg13_lv_nmos w=2u l=4u
 XMln GN VBN VSS VSS sg13_lv_nmos w=2u l=4u
-
-* estimated wire loads: 20 um of Metal2 from each pin to the OTA beside it, at 0.1 fF/um
-Cwsp SP VSS 2f
-Cwsn SN VSS 2f
-Cwgp GP VSS 2f
-Cwgn GN VSS 2f
 .ends booster_p

@@ -35,6 +35,13 @@ Xs6 O5P O5N O6P O6N O6P O6N CM6 CM6 GN6P GN6N GN6P GN6N
 Xf0 O6P O6N T14 T18 FS F0 F0B VDDA VSS comparator
 Xf1 O6P O6N T16 T16 FS F1 F1B VDDA VSS comparator
 Xf2 O6P O6N T18 T14 FS F2 F2B VDDA VSS comparator
+* flash latch outputs, 40 um to the logic's bridges
+Cwf0 F0 VSS 4f
+Cwf0b F0B VSS 4f
+Cwf1 F1 VSS 4f
+Cwf1b F1B VSS 4f
+Cwf2 F2 VSS 4f
+Cwf2b F2B VSS 4f
 
 * S6 dummy load, one flip-around stage input sampling in phi1
 * The flash's three comparators stand for that stage's two.

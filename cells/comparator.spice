@@ -40,8 +40,4 @@ XMrp1 QB outy VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMrp2 QB Q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMrn1 QB Q rq VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMrn2 rq outy VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* estimated wire loads, Metal2 at 0.1 fF/um (kit's Magic extraction rules)
-* latch outputs, 40 um to the DAC gating of the stage
-CwQ Q VSS 4f
-CwQB QB VSS 4f
 .ends comparator

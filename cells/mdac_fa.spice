@@ -105,4 +105,22 @@ Cwvcmi VCMI VSS 8f
 * decisions, 300 um to the logic
 Cwdh DH VSS 30f
 Cwdl DL VSS 30f
+* comparator latch outputs, 40 um to the DAC gating
+Cwqh DH VSS 4f
+Cwqhb DHB VSS 4f
+Cwql DL VSS 4f
+Cwqlb DLB VSS 4f
+* OTA outputs, 150 um to C2, C3, the CMFB and the next stage
+Cwop OUTP VSS 15f
+Cwon OUTN VSS 15f
+* OTA cascode lines to the booster beside it, 40 um each, and booster pins 20 um
+Cwngp BNIP VSS 4f
+Cwngn BNIN VSS 4f
+Cwnsp nsp VSS 6f
+Cwnsn nsn VSS 6f
+Cwbop BNOP VSS 2f
+Cwbon BNON VSS 2f
+Cwpg VBPC VSS 8f
+Cwpsp psp VSS 4f
+Cwpsn psn VSS 4f
 .ends mdac_fa

@@ -96,35 +96,4 @@ XF OUTP OUTN CMO VCM VBP PA PAB PS PSB PD VDDA VSS cmfb
 * bench can open each booster loop.
 XBN nsp nsn BNOP BNON VSETN VBBP VBBNS VBBNC VDDA VSS booster_n
 XBP psp psn BPOP BPON VSETP VBBN VBBPS VBBPC VDDA VSS booster_p
-
-* estimated wire loads, Metal2 at 0.1 fF/um (area and fringe to substrate plus one neighbour at
-* minimum spacing, from the kit's Magic extraction rules), for a stage about 150 x 120 um
-* summing nodes, 40 um from the top plates to the OTA inputs
-Cwsp sump VSS 4f
-Cwsn sumn VSS 4f
-* stage inputs, 120 um from the input pins along the sampling switches to both comparators
-Cwip INP VSS 12f
-Cwin INN VSS 12f
-* phase lines, 150 um across the switch rows, early and DAC phases 80 um, strobe 40 um
-Cwps PS VSS 15f
-Cwpsb PSB VSS 15f
-Cwpse PSE VSS 8f
-Cwpseb PSEB VSS 8f
-Cwpa PA VSS 15f
-Cwpab PAB VSS 15f
-Cwpad PAD VSS 8f
-Cwpadb PADB VSS 8f
-Cwst STROBE VSS 4f
-* reference and common-mode lines, 100 um along the DAC and reset switches, taps 40 um
-Cwrp REFP VSS 10f
-Cwrn REFN VSS 10f
-Cwrbp REFBP VSS 10f
-Cwrbn REFBN VSS 10f
-Cwtp TAPP VSS 4f
-Cwtn TAPN VSS 4f
-Cwvcm VCM VSS 10f
-Cwvcmi VCMI VSS 10f
-* decisions, 300 um to the logic
-Cwdh DH VSS 30f
-Cwdl DL VSS 30f
 .ends mdac_ug

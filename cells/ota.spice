@@ -29,18 +29,4 @@ XMcp2 OUTP PGP PSP VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={16*size}
 * 8 fingers of 6 um: a one-finger copy makes the CMFB reference VBP
 XMld1 PSN CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={8*size}
 XMld2 PSP CMI VDDA VDDA sg13_lv_pmos w={48u*size} l=0.5u ng={8*size}
-
-* estimated wire loads
-* outputs: 150 um of Metal2 to C2/C3, the CMFB and the next stage, at 0.1 fF/um
-Cwop OUTP VSS 15f
-Cwon OUTN VSS 15f
-* cascode gate and source lines to the boosters beside the OTA: 40 um of Metal2 each
-Cwngp NGP VSS 4f
-Cwngn NGN VSS 4f
-Cwnsp NSP VSS 4f
-Cwnsn NSN VSS 4f
-Cwpgp PGP VSS 4f
-Cwpgn PGN VSS 4f
-Cwpsp PSP VSS 4f
-Cwpsn PSN VSS 4f
 .ends ota
