@@ -98,6 +98,24 @@ def flatten(subckts, name, nets=None, params=None, prefix=""):
     return devices
 
 
+# mirror images of the P and N halves
+
+PAIRS = [("sump", "sumn"), ("OUTP", "OUTN"), ("FBP", "FBN"), ("nsp", "nsn"), ("psp", "psn"),
+         ("BNOP", "BNON"), ("BNIP", "BNIN"), ("BPOP", "BPON"), ("BPIP", "BPIN"),
+         ("XBN/fp", "XBN/fn"), ("XBP/fp", "XBP/fn"), ("XF/tp", "XF/tn"), ("XF/bp", "XF/bn"),
+         ("b1ap", "b1an"), ("b1bp", "b1bn"), ("b2p", "b2n"), ("b3p", "b3n"), ("INP", "INN"),
+         ("TAPP", "TAPN"), ("DH", "DL"), ("DHB", "DLB")]
+MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
+
+
+def mirror(net):
+    if net.startswith("XCh/"):
+        return "XCl/" + net[4:]
+    if net.startswith("XCl/"):
+        return "XCh/" + net[4:]
+    return MIRROR.get(net, net)
+
+
 # drawing
 
 def nm(micron):
@@ -110,6 +128,8 @@ class Drawing:
     DROP = 0.24       # Metal2 drop width
     GAP = 0.70        # space between devices in a row
     TAP_EVERY = 14.0  # latch-up: no device more than 20 um from a tie
+    QUIET = ("sump", "sumn")
+    QUIET_SPACE = 8.0 # Metal4 clearance beside a summing-node trunk
 
     def __init__(self, name, devices):
         self.layout = pya.Layout()
@@ -151,14 +171,39 @@ class Drawing:
         """entries: (device, fingers or None for all, fold) in order, or 'tap'"""
         self.rows.append({"kind": kind, "entries": entries})
 
+    def with_taps(self, row):
+        """Ties go in from both ends toward the middle, so that a mirrored row stays mirrored."""
+        entries = row["entries"]
+        half = (len(entries) + 1) // 2
+
+        def walk(part):
+            out, x, last_tap = [], 0.0, 0.0
+            for entry in part:
+                width = 1.0 if entry == "tap" else self.slice_width(entry)
+                if entry != "tap" and x + width - last_tap > self.TAP_EVERY:
+                    out.append("tap")
+                    last_tap, x = x + 0.5, x + 1.0 + self.GAP
+                if entry == "tap":
+                    last_tap = x + 0.5
+                out.append(entry)
+                x += width + self.GAP
+            return out
+
+        return walk(entries[:half]) + walk(entries[half:][::-1])[::-1]
+
+    def slice_width(self, entry):
+        device = self.devices[entry[0]]
+        fold = entry[2] if len(entry) > 2 else 1
+        count = (entry[1] or device["ng"]) * fold
+        return FIRST_STRIP + 0.08 + count * (device["l"] + CONTACTED_PITCH)
+
     def layout_row(self, row):
         """x offset of every tap and device slice, before anything is drawn"""
-        x, last_tap, items = 0.0, 0.0, []
+        x, items = 0.0, []
         tap_width = 1.0 + self.GAP + (0.3 if row["kind"] == "pmos" else 0.0)
-        for entry in row["entries"]:
+        for entry in self.with_taps(row):
             if entry == "tap":
                 items.append(("tap", x))
-                last_tap = x + 0.5
                 x += tap_width
                 continue
             name, fingers = entry[0], entry[1]
@@ -167,13 +212,8 @@ class Drawing:
             if device["kind"] != row["kind"]:
                 raise ValueError(name + " is not " + row["kind"])
             count = (fingers or device["ng"]) * fold
-            width = FIRST_STRIP + 0.08 + count * (device["l"] + CONTACTED_PITCH)
-            if x + width - last_tap > self.TAP_EVERY:
-                items.append(("tap", x))
-                last_tap = x + 0.5
-                x += tap_width
             items.append(((name, count, device["w"] / device["ng"] / fold), x))
-            x += width + self.GAP + (0.4 if row["kind"] == "pmos" else 0.0)
+            x += self.slice_width(entry) + self.GAP + (0.4 if row["kind"] == "pmos" else 0.0)
         return items, x - self.GAP
 
     def place_rows(self, width, y):
@@ -191,6 +231,8 @@ class Drawing:
                     if device["g"] not in gate_nets:
                         gate_nets.append(device["g"])
                 strip_nets += [net for net in nets if net not in strip_nets]
+            gate_nets = self.spaced(self.paired(gate_nets))
+            strip_nets = self.spaced(self.paired(strip_nets))
             row["gate"], row["strip"] = ("gate", index), ("strip", index)
             row["y"] = y + 1.0 + len(gate_nets) * self.TRACK
             row["height"] = height
@@ -200,6 +242,31 @@ class Drawing:
             y = top + 0.8 + len(strip_nets) * self.TRACK + 0.6
             self.draw_row(row)
         return y
+
+    def paired(self, nets):
+        """each net's mirror image on the next track, so that both see the same neighbours"""
+        out = []
+        for net in nets:
+            if net in out:
+                continue
+            out.append(net)
+            partner = mirror(net)
+            if partner != net and partner in nets and partner not in out:
+                out.append(partner)
+        return out
+
+    def spaced(self, nets):
+        """an empty track on each side of a summing node, whose coupling to a net that moves
+        between phases adds to the stage's capacitors"""
+        out = []
+        for net in nets:
+            if net in self.QUIET:
+                while out and out[-2:] != ["", ""]:
+                    out.append("")
+                out += [net, "", ""]
+            else:
+                out.append(net)
+        return out
 
     def track_y(self, channel, net):
         channel = self.channels[channel]
@@ -265,13 +332,18 @@ class Drawing:
     # the capacitor array's legs end on tracks of their own channel under it
 
     def place_legs(self, y_top):
+        """The summing nodes skip this channel: their legs run on down as trunks at the legs' own
+        x, which the array's axis mirrors."""
+        self.quiet_legs = {net: (x, y) for net, x, y in self.legs if net in self.QUIET}
+        legs = [leg for leg in self.legs if leg[0] not in self.QUIET]
         nets = []
-        for net, x, y in self.legs:
+        for net, x, y in legs:
             if net not in nets:
                 nets.append(net)
         channel = ("array",)
+        nets = self.spaced(nets)
         self.channels[channel] = {"nets": nets, "y": y_top - 0.8, "step": -self.TRACK}
-        for net, x, y in self.legs:
+        for net, x, y in legs:
             track = self.track_y(channel, net)
             self.box("Metal4", x - 0.15, track - 0.15, x + 0.15, y)
             self.cut("Via3", x, track)
@@ -286,31 +358,77 @@ class Drawing:
         for net, x, y, channel in self.pins:
             span = spans.setdefault(net, {}).setdefault(channel, [y, x, x])
             span[1], span[2] = min(span[1], x), max(span[2], x)
-        for net in sorted(spans, key=lambda name: (-len(spans[name]), name)):
+        axis = (x_min + x_max) / 2
+        quiet, chosen = [], {}
+        fixed_legs = getattr(self, "quiet_legs", {})
+
+        def extent(net):
+            ys = [y for y, left, right in spans[net].values()]
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            if net in fixed_legs:
+                high = fixed_legs[net][1]
+            return low, high
+
+        def needs_trunk(net):
+            return net in spans and (len(spans[net]) > 1 or net in fixed_legs)
+
+        def free(x, low, high, space):
+            return all(abs(x - other) > space or high + 0.5 < bottom or low - 0.5 > top
+                       for other, bottom, top in self.metal4) and \
+                   all(abs(x - other) > self.QUIET_SPACE or high + 0.5 < bottom or low - 0.5 > top
+                       for other, bottom, top in quiet)
+
+        def take(net, x):
+            low, high = extent(net)
+            chosen[net] = x
+            self.metal4.append((x, low, high))
+            if net in self.QUIET:
+                quiet.append((x, low, high))
+
+        for net in sorted(spans, key=lambda name: (name not in self.QUIET, -len(spans[name]), name)):
             tracks = spans[net]
-            if len(tracks) > 1:
-                ys = [y for y, left, right in tracks.values()]
-                low, high = min(ys) - 0.2, max(ys) + 0.2
-                ends = sorted(left + right for y, left, right in tracks.values())
-                centre = ends[len(ends) // 2] / 2
-                slots = sorted(range(int((x_max - x_min) / self.TRUNK)),
-                               key=lambda k: abs(x_min + k * self.TRUNK - centre))
-                for k in slots:
-                    x = x_min + k * self.TRUNK
-                    if all(abs(x - other) > 0.7 or high + 0.5 < bottom or low - 0.5 > top
-                           for other, bottom, top in self.metal4):
-                        break
+            if needs_trunk(net) and net not in chosen:
+                low, high = extent(net)
+                space = self.QUIET_SPACE if net in self.QUIET else 0.7
+                partner = mirror(net)
+                paired = partner != net and needs_trunk(partner) and partner not in chosen
+                if net in fixed_legs:
+                    take(net, fixed_legs[net][0])
                 else:
-                    raise RuntimeError("no trunk column for " + net)
-                self.metal4.append((x, low, high))
+                    ends = sorted(left + right for y, left, right in tracks.values())
+                    centre = ends[len(ends) // 2] / 2
+                    slots = sorted(range(int((x_max - x_min) / self.TRUNK)),
+                                   key=lambda k: abs(x_min + k * self.TRUNK - centre))
+                    for k in slots:
+                        x = x_min + k * self.TRUNK
+                        if not free(x, low, high, space):
+                            continue
+                        if paired:
+                            image = 2 * axis - x
+                            image_low, image_high = extent(partner)
+                            if abs(image - x) < 2 * self.TRUNK or \
+                               not free(image, image_low, image_high, space):
+                                continue
+                        break
+                    else:
+                        raise RuntimeError("no trunk column for " + net)
+                    take(net, x)
+                    if paired:
+                        take(partner, 2 * axis - x)
+        for net in sorted(spans):
+            tracks = spans[net]
+            if net in chosen:
+                x = chosen[net]
+                low, high = extent(net)
                 self.box("Metal4", x - 0.15, low, x + 0.15, high)
+                self.trunk_list = getattr(self, "trunk_list", []) + [(net, x, low, high)]
                 for y, left, right in tracks.values():
                     self.cut("Via3", x, y)
                 for span in tracks.values():
                     span[1], span[2] = min(span[1], x), max(span[2], x)
             for y, left, right in tracks.values():
                 self.box("Metal3", left - 0.3, y - 0.15, right + 0.3, y + 0.15)
-            if net in ports:
+            if net in ports or os.environ.get("COCADO_LABEL_ALL"):
                 y, left, right = next(iter(tracks.values()))
                 self.label("Metal3", net, (left + right) / 2, y)
         missing = sorted(set(ports) - set(spans))
@@ -371,7 +489,6 @@ def draw_capacitors(d, x0, y0):
         x, y = corner(index + 1, 1)
         for row, net in enumerate(bottoms):
             bottom_leg(net, x + 1.5 + 1.5 * row, y + row * pitch)
-        d.box("TopMetal1", x + inset, y + inset, x + plate - inset, y + 2 * pitch + plate - inset)
 
     # dummy ring on VSS
     right = ring_x + 5 * pitch + plate
@@ -397,21 +514,33 @@ def draw_capacitors(d, x0, y0):
     for x in (ring_x + 1.2, right - 1.2):
         bottom_leg("VSS", x, ring_y)
 
-    # summing nodes
-    # Each side takes a TopMetal2 strip in a row gap and drops over a dummy column to its stack,
-    # sump on the left and sumn on the right. Both runs come out 48.8 um long.
-    for net, row, start, end, joined in (("sump", 1, 0, 4, (1, 4)), ("sumn", 2, 2, 5, (2, 3))):
-        y = ring_y + row * pitch + between
-        left = min(column_x(start) - 1.0, column_x(joined[0]) - 1.93)
-        right_end = max(column_x(end) + 1.0, column_x(joined[1]) + 1.93)
-        d.box("TopMetal2", left, y - 1.0, right_end, y + 1.0)
-        for column in joined:
-            for offset in (-0.98, 0.98):
-                d.cut("TopVia2", column_x(column) + offset, y, 0.9)
+    # Metal5 on VSS between the summing-node stacks and the array's channel. Without it the
+    # sump bus coupled 1 fF onto one C1 bottom-plate track below, which showed as a 1% DAC error.
+    for left, right_end in ((ring_x, column_x(0) - 1.5), (column_x(0) + 1.5, column_x(5) - 1.5),
+                            (column_x(5) + 1.5, right)):
+        d.box("Metal5", left, y0 + 0.3, right_end, ring_y + 0.6)
 
-        drop = start if net == "sump" else end
-        x = column_x(drop)
-        d.box("TopMetal2", x - 1.0, stack_y - 1.0, x + 1.0, y + 1.0)
+    # summing nodes
+    # Each active column has one TopMetal2 strip over the whole ring, with TopVia2 on every plate,
+    # so that every unit sees the same wiring over its Metal5 margin. TopMetal1 joins between the
+    # plates had put 1 to 1.8 fF more on the middle row (C1) than on C2 and C3. The P columns join
+    # under the ring and the N columns over it, and each side drops to its stack over a dummy column.
+    bus_top = top_edge + 1.7
+    for net, joined in (("sump", (1, 4)), ("sumn", (2, 3))):
+        for column in joined:
+            x = column_x(column)
+            low = stack_y - 1.0 if net == "sump" else ring_y + 2.0
+            high = top_edge - 2.0 if net == "sump" else bus_top + 1.0
+            d.box("TopMetal2", x - 1.0, low, x + 1.0, high)
+            for row in range(1, 4):
+                for offset in (-0.98, 0.98):
+                    d.cut("TopVia2", x, ring_y + row * pitch + centre + offset, 0.9)
+
+    d.box("TopMetal2", column_x(0) - 1.0, stack_y - 1.0, column_x(4) + 1.0, stack_y + 1.0)
+    d.box("TopMetal2", column_x(2) - 1.0, bus_top - 1.0, column_x(5) + 1.0, bus_top + 1.0)
+    d.box("TopMetal2", column_x(5) - 1.0, stack_y - 1.0, column_x(5) + 1.0, bus_top + 1.0)
+    for net, column in (("sump", 0), ("sumn", 5)):
+        x = column_x(column)
         d.cut("TopVia2", x, stack_y, 0.9)
         d.box("TopMetal1", x - 1.0, stack_y - 1.0, x + 1.0, stack_y + 1.0)
         top_pad(net, x, stack_y)
@@ -438,7 +567,7 @@ def draw_capacitors(d, x0, y0):
     d.box("TopMetal1", side + 8.0, cc_y + 3.0, side + 10.9, cc_top + 1.33)
     top_pad("CMO", side + 9.45, cc_top + 0.7)
 
-    return side + 18.9 - x0, top_edge - y0
+    return side + 18.9 - x0, bus_top + 1.0 - y0
 
 
 # placement
@@ -452,24 +581,19 @@ def main():
     devices = flatten(subckts, "mdac_ug")
     drawing = Drawing("mdac_ug", devices)
 
-    # comparators, power-down inverter and booster_p tail, NMOS
+    # comparators, power-down inverter and booster_p's tail, NMOS
     comparator_n = ["XMsn2", "XMsn1", "XMrn1", "XMrn2", "XMnx", "XMny",
                     "XMinp", "XMrefn", "XMinn", "XMrefp", "XMtail", "XMtailr"]
     cmfb_p = ["XF/XSrtp", "XF/XSrbp", "XF/XSstp", "XF/XSsbp"]
     cmfb_n = ["XF/XSrtn", "XF/XSrbn", "XF/XSstn", "XF/XSsbn"]
-    drawing.row("nmos", ["tap"] + slices("", [name + "/XMn" for name in cmfb_p])
-                + slices("XCh/", comparator_n) + [("XBP/XMtail", None), ("XF/XMpdn", None)]
-                + slices("XCl/", comparator_n[::-1])
-                + slices("", [name + "/XMn" for name in cmfb_n[::-1]]) + ["tap"])
+    drawing.row("nmos", ["tap"] + slices("XCh/", comparator_n) + [("XBP/XMtail", None), ("XF/XMpdn", None)]
+                + slices("XCl/", comparator_n[::-1]) + ["tap"])
 
-    # comparators, PMOS, with booster_p's folding devices
+    # comparators, PMOS
     comparator_p = ["XMsp1", "XMsp2", "XMrp2", "XMrp1", "XMrox", "XMpx", "XMrx", "XMry", "XMpy", "XMroy"]
-    drawing.row("pmos", ["tap"] + slices("", [name + "/XMp" for name in cmfb_p])
-                + slices("XCh/", comparator_p)
-                + [("XBP/XMkp", None), ("XBP/XMsp", None), ("XF/XMpdp", None), ("XF/XMoff", None),
-                   ("XBP/XMsn", None), ("XBP/XMkn", None)]
-                + slices("XCl/", comparator_p[::-1])
-                + slices("", [name + "/XMp" for name in cmfb_n[::-1]]) + ["tap"])
+    drawing.row("pmos", ["tap"] + slices("XCh/", comparator_p)
+                + [("XF/XMpdp", None), ("XF/XMoff", None)]
+                + slices("XCl/", comparator_p[::-1]) + ["tap"])
 
     # sampling, feedback and DAC switches, NMOS
     switches_p = ["XSf3p", "XSf2p", "XS3p", "XSi2p", "XSi1bp", "XSi1ap"]
@@ -492,28 +616,32 @@ def main():
                 + slices("", dac_p, 2)
                 + [(name + "/XMp", None, 2) for name in switches_n[::-1]] + ["tap"])
 
-    # OTA and booster_n, PMOS
-    drawing.row("pmos", ["tap", ("XBN/XMlp", None), ("XStp/XMp", None, 2),
-                         ("XA/XMld2", 4, 2), ("XA/XMcp2", 8), ("XA/XMcp1", 8), ("XA/XMld1", 4, 2),
+    # OTA and boosters, PMOS
+    # Each cascode and load stays on its own side, next to its booster, to keep the booster
+    # outputs short. Only the input pair is common-centroid.
+    drawing.row("pmos", ["tap"] + slices("", [name + "/XMp" for name in cmfb_p]) + [("XBN/XMlp", None), ("XBP/XMkp", None), ("XBP/XMsp", None),
+                         ("XStp/XMp", None, 2), ("XA/XMld2", None, 2), ("XA/XMcp2", None),
                          ("XBN/XMinp", None), ("XBN/XMtail", None), ("XBN/XMset", None),
-                         ("XBN/XMinn", None),
-                         ("XA/XMld1", 4, 2), ("XA/XMcp1", 8), ("XA/XMcp2", 8), ("XA/XMld2", 4, 2),
-                         ("XStn/XMp", None, 2), ("XBN/XMln", None), "tap"])
+                         ("XBN/XMinn", None), ("XA/XMcp1", None), ("XA/XMld1", None, 2),
+                         ("XStn/XMp", None, 2), ("XBP/XMsn", None), ("XBP/XMkn", None),
+                         ("XBN/XMln", None)]
+                + slices("", [name + "/XMp" for name in cmfb_n[::-1]]) + ["tap"])
 
-    # OTA and boosters, NMOS: input pair and cascodes common-centroid about the tail
-    drawing.row("nmos", ["tap", ("XBP/XMlp", None), ("XBP/XMinp", None), ("XBP/XMset", None),
+    # OTA and boosters, NMOS, next to the array so that the summing nodes stay short
+    drawing.row("nmos", ["tap"] + slices("", [name + "/XMn" for name in cmfb_p]) + [("XBP/XMlp", None), ("XBP/XMinp", None), ("XBP/XMset", None),
                          ("XBN/XMsp", None), ("XBN/XMkp", None), ("XStp/XMn", None, 2),
-                         ("XA/XMcn2", 4), ("XA/XMcn1", 4), ("XA/XMtail", 8, 2),
+                         ("XA/XMcn2", None), ("XA/XMtail", 8, 2),
                          ("XA/XMinp", 4), ("XA/XMinn", 4), ("XA/XMinn", 4), ("XA/XMinp", 4),
-                         ("XA/XMtail", 8, 2), ("XA/XMcn1", 4), ("XA/XMcn2", 4),
+                         ("XA/XMtail", 8, 2), ("XA/XMcn1", None),
                          ("XStn/XMn", None, 2), ("XBN/XMkn", None), ("XBN/XMsn", None),
-                         ("XBP/XMinn", None), ("XBP/XMln", None), "tap"])
+                         ("XBP/XMinn", None), ("XBP/XMln", None)]
+                + slices("", [name + "/XMn" for name in cmfb_n[::-1]]) + ["tap"])
 
     width = max(drawing.layout_row(row)[1] for row in drawing.rows)
     y = drawing.place_rows(width, 0.0)
 
     # array over the OTA's axis, with room for its channel
-    array_y = y + 1.4 + 20 * drawing.TRACK
+    array_y = y + 1.4 + 23 * drawing.TRACK
     array_width, array_height = draw_capacitors(drawing, width / 2 - (5 * 7.21 + 6.97) / 2, array_y)
     if drawing.place_legs(array_y) < y:
         raise RuntimeError("the array's channel runs into the top row")
@@ -528,6 +656,12 @@ def main():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)
     print("mdac_ug: %.1f x %.1f um, written to %s" % (width, y, OUTPUT))
+    if os.environ.get("COCADO_DUMP"):
+        for key, channel in drawing.channels.items():
+            print(key, " ".join(net or "-" for net in channel["nets"]))
+        for net, x, low, high in getattr(drawing, "trunk_list", []):
+            print("trunk", net, round(x, 2), round(low, 1), round(high, 1))
 
 
-main()
+if __name__ in ("__main__", "pya", "__builtin__") or os.environ.get("COCADO_DUMP") is None:
+    drawing = main()
