@@ -85,6 +85,7 @@ test:
 # the project's test command: unit tests, then the whole sign-off
 check: all
 	python3 -m pytest -q tests
+	signoff run signoff/mdac_ug.toml
 	signoff run signoff/cocado.toml
 
 # main job: typical SNDR of the whole converter, spectrum in doc/plots

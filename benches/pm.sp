@@ -348,6 +348,7 @@ Lf2 f2 0 1g
 .nodeset v(xs6.bqp)=0.6 v(xs6.bqn)=0.6 v(xs6.bzp)=0.6 v(xs6.bzn)=0.6 v(xs6.bfp)=0.6 v(xs6.bfn)=0.6
 
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
 

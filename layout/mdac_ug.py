@@ -105,6 +105,10 @@ PAIRS = [("sump", "sumn"), ("OUTP", "OUTN"), ("FBP", "FBN"), ("nsp", "nsn"), ("p
          ("XBN/fp", "XBN/fn"), ("XBP/fp", "XBP/fn"), ("XF/tp", "XF/tn"), ("XF/bp", "XF/bn"),
          ("b1ap", "b1an"), ("b1bp", "b1bn"), ("b2p", "b2n"), ("b3p", "b3n"), ("INP", "INN"),
          ("TAPP", "TAPN"), ("DH", "DL"), ("DHB", "DLB")]
+STATIC = {"VSS", "VDDA", "VCMI", "VCM", "VBN", "VBP", "VBBN", "VBBP", "VBBNS", "VBBNC", "VBBPS",
+          "VBBPC", "VSETN", "VSETP", "REFP", "REFN", "REFBP", "REFBN"}
+FAST = {"XBP/fp", "XBP/fn", "XBN/fp", "XBN/fn", "psp", "psn", "nsp", "nsn", "BPOP", "BPON",
+        "BNOP", "BNON", "BPIP", "BPIN", "BNIP", "BNIN"}
 MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
 
 
@@ -194,7 +198,7 @@ class Drawing:
     def slice_width(self, entry):
         device = self.devices[entry[0]]
         fold = entry[2] if len(entry) > 2 else 1
-        count = (entry[1] or device["ng"]) * fold
+        count = int(round((entry[1] or device["ng"]) * fold))
         return FIRST_STRIP + 0.08 + count * (device["l"] + CONTACTED_PITCH)
 
     def layout_row(self, row):
@@ -211,7 +215,7 @@ class Drawing:
             device = self.devices[name]
             if device["kind"] != row["kind"]:
                 raise ValueError(name + " is not " + row["kind"])
-            count = (fingers or device["ng"]) * fold
+            count = int(round((fingers or device["ng"]) * fold))
             items.append(((name, count, device["w"] / device["ng"] / fold), x))
             x += self.slice_width(entry) + self.GAP + (0.4 if row["kind"] == "pmos" else 0.0)
         return items, x - self.GAP
@@ -220,17 +224,26 @@ class Drawing:
         for index, row in enumerate(self.rows):
             items, length = self.layout_row(row)
             row["items"], row["x0"] = items, (width - length) / 2
-            gate_nets, strip_nets, height = [], [], 1.0
+            gate_nets, height = [], 1.0
+            strip_count = {}
             for item, x in items:
                 if item == "tap":
-                    nets = ["VSS" if row["kind"] == "nmos" else "VDDA"]
-                else:
-                    device = self.devices[item[0]]
-                    height = max(height, item[2])
-                    nets = [device["d"], device["s"]]
-                    if device["g"] not in gate_nets:
-                        gate_nets.append(device["g"])
-                strip_nets += [net for net in nets if net not in strip_nets]
+                    net = "VSS" if row["kind"] == "nmos" else "VDDA"
+                    strip_count[net] = strip_count.get(net, 0) + 1
+                    continue
+                device = self.devices[item[0]]
+                height = max(height, item[2])
+                for strip in range(item[1] + 1):
+                    net = (device["s"], device["d"])[strip % 2]
+                    strip_count[net] = strip_count.get(net, 0) + 1
+                if device["g"] not in gate_nets:
+                    gate_nets.append(device["g"])
+
+            # the OTA's internal nodes, then the nets with the most strips, nearest the row,
+            # where their drops are shortest
+            strip_nets = sorted(strip_count, key=lambda net: (
+                net not in FAST, -max(strip_count[net], strip_count.get(mirror(net), 0))))
+            gate_nets.sort(key=lambda net: net not in FAST)
             gate_nets = self.spaced(self.paired(gate_nets))
             strip_nets = self.spaced(self.paired(strip_nets))
             row["gate"], row["strip"] = ("gate", index), ("strip", index)
@@ -256,17 +269,17 @@ class Drawing:
         return out
 
     def spaced(self, nets):
-        """an empty track on each side of a summing node, whose coupling to a net that moves
-        between phases adds to the stage's capacitors"""
-        out = []
-        for net in nets:
-            if net in self.QUIET:
-                while out and out[-2:] != ["", ""]:
-                    out.append("")
-                out += [net, "", ""]
-            else:
-                out.append(net)
-        return out
+        """Both summing nodes take the tracks next to the row, for short drops, side by side so
+        that each sees the other. Beyond them lie the supply and bias nets, or three empty
+        tracks where the channel has none, because a summing node's coupling to a net that
+        moves between phases adds charge to the stage."""
+        quiet = [net for net in nets if net in self.QUIET]
+        if not quiet:
+            return nets
+        rest = [net for net in nets if net not in self.QUIET]
+        rest.sort(key=lambda net: net not in STATIC)
+        spacers = 1 if len([net for net in rest if net in STATIC]) >= 2 else 3
+        return [""] + quiet + [""] * spacers + rest
 
     def track_y(self, channel, net):
         channel = self.channels[channel]
@@ -562,6 +575,14 @@ def draw_capacitors(d, x0, y0):
         d.pcell("cmim", {"w": "8.1u", "l": "8.1u"}, x + 0.6, cc_y + 0.6)
         bottom_leg(bottom, side + bottom_x, cc_y)
 
+    # booster_p output loads, left of the ring, top plates out to the left
+    for index, net in enumerate(("BPOP", "BPON")):
+        x = x0 - 8.2 - 10.0 * index
+        d.pcell("cmim", {"w": "5.77u", "l": "5.77u"}, x + 0.6, y0 + 0.6)
+        bottom_leg("VDDA", x + 1.0, y0)
+        d.box("TopMetal1", x - 2.2, y0 + 2.49, x + 2.0, y0 + 4.49)
+        top_pad(net, x - 1.4, y0 + 3.49)
+
     # CMO over the Cc pair
     cc_top = cc_y + 9.3
     d.box("TopMetal1", side + 8.0, cc_y + 3.0, side + 10.9, cc_top + 1.33)
@@ -618,11 +639,13 @@ def main():
 
     # OTA and boosters, PMOS
     # Each cascode and load stays on its own side, next to its booster, to keep the booster
-    # outputs short. Only the input pair is common-centroid.
+    # outputs short. Only the input pair is common-centroid. The PMOS cascodes are drawn as 8
+    # fingers of 6 um, half the schematic's count, because the drops of 17 strips put 16 fF
+    # between OUTP and psp, the node that sets booster_p's second pole.
     drawing.row("pmos", ["tap"] + slices("", [name + "/XMp" for name in cmfb_p]) + [("XBN/XMlp", None), ("XBP/XMkp", None), ("XBP/XMsp", None),
-                         ("XStp/XMp", None, 2), ("XA/XMld2", None, 2), ("XA/XMcp2", None),
+                         ("XStp/XMp", None, 2), ("XA/XMld2", None), ("XA/XMcp2", None, 0.5),
                          ("XBN/XMinp", None), ("XBN/XMtail", None), ("XBN/XMset", None),
-                         ("XBN/XMinn", None), ("XA/XMcp1", None), ("XA/XMld1", None, 2),
+                         ("XBN/XMinn", None), ("XA/XMcp1", None, 0.5), ("XA/XMld1", None),
                          ("XStn/XMp", None, 2), ("XBP/XMsn", None), ("XBP/XMkn", None),
                          ("XBN/XMln", None)]
                 + slices("", [name + "/XMp" for name in cmfb_n[::-1]]) + ["tap"])

@@ -401,3 +401,69 @@ series, which pass about 0.6 V from a 1.08 V gate, close to threshold at ss and 
 start conducting only when PAD rises about 3 ns into the phase. The same run with the old
 strobes gave 0.491 %, so the strobes were not the cause. With 16 µm devices in the D = 0
 chains the same bench gave 0.122 %, and the flip-around stages got the same width.
+
+## Stage 1 drawn
+
+layout/mdac_ug.py draws mdac_ug from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim,
+ptap1, ntap1). The MOSFETs stand in six rows, NMOS and PMOS apart, under the capacitor array.
+Each source or drain strip rises on Metal2 to a Metal3 track in the channel above its row, each
+gate bar falls to a track in the channel below, and a Metal4 trunk joins the tracks of a net.
+The connections are read from the schematic, so LVS checks the placement and the metal, not a
+second copy of the netlist. The array is 6 × 5 units of 50 fF with a ring of dummies on VSS:
+columns 0 and 3 of the active 4 × 3 are the P side and columns 1 and 2 the N side, so that C1,
+C2 and C3 of each side have their centroid on the array's centre.
+
+Magic extracts every finger as its own device, 537 MOSFETs a stage against the schematic's 154,
+which would have made a whole-converter run about 40 % slower. scripts/merge_fingers.py merges
+the fingers of each device back into one multi-finger device, with their areas and perimeters
+summed, and keeps every capacitance Magic found. signoff checks that this netlist matches the
+schematic and holds Magic's capacitance, and simulates it in stages 1 and 2.
+
+### DRC and LVS
+
+The first full drawing had 2,088 contacts off the 5 nm grid, where the gate-bar contacts were
+spaced evenly over a bar of any length. Every coordinate is now rounded to 5 nm. It also had 78
+latch-up errors (LU.a, LU.b), with devices up to 35 µm from a tie. A tie now goes in wherever the
+next device would end more than 14 µm from the last one, counted from both ends of a row toward
+its middle so that a mirrored row stays mirrored. LVS matched on the first run.
+
+`signoff extract` refused to run while signoff/mdac_ug.toml named the merged netlist that it is
+about to produce. The path is a [vars] entry, which `make extract` empties. The merge script
+then stopped at the dummies' capacitors, which Magic keeps with both plates on VSS, and now
+passes capacitors through.
+
+### Residue with the extraction: four attempts
+
+The residue bench at tt (0, 27, 70 °C) gave these stage-1 errors against 0.25 %. On the
+schematic it was 0.10 %.
+
+| Attempt | Layout | tt error (0/27/70 °C) |
+|---|---|---|
+| 1 | first drawing, each column's top plates joined by one TopMetal1 block | 0.868 / 0.870 / 0.869 % |
+| 2 | one TopMetal2 strip a column with TopVia2 on each plate, an empty track beside each summing-node track, other trunks 2.4 µm from the summing-node trunks | 0.456 / 0.452 / 0.441 % |
+| 3 | summing-node trunks straight down from the array, two empty tracks each side, boosters, cascodes and CMFB switches next to the OTA, trunks of mirrored nets at mirrored places | 0.306 / 0.298 / 0.292 % |
+| 4 | no other trunk within 8 µm of a summing-node trunk, and VSS on Metal5 under the summing-node buses | 0.185 % at tt, 27 °C; 0.231 % at ss, 0 °C; 0.225 % at ff, 70 °C (signoff/mdac_ug.toml) |
+
+In attempt 1 the output was still creeping up by 0.1 mV/ns at the end of amplification. The
+booster outputs carried 32 to 57 fF of wiring (6 fF estimated), because booster_p's folding
+devices sat two rows away with the comparators, and the OTA outputs 100 to 220 fF, because the
+CMFB switches sat there too. Attempt 3 brought the booster outputs to 7 to 10 fF and the outputs
+to 52 to 65 fF. Its error then followed D (+0.9 mV for D = −1, −1.2 mV for D = +1), a DAC term
+1 % high: C1b's bottom plate had 1.5 fF to the summing node against 0.5 fF on C1a, C2 and C3 a
+unit. Placing C1a and C1b the other way round moved the excess with the net, not with the
+place, and a search of the drawn shapes found C1b's trunk running 3.6 µm beside the summing-node
+trunk for 60 µm. Attempt 4 keeps every other trunk 8 µm away, and the four capacitors now see
+0.52 to 0.57 fF a unit. The Metal5 sheet alone had not changed that coupling.
+
+### Booster_p phase margin with the extraction
+
+With the residue met, the pm bench at ss gave 49.1° for S1's booster_p differential loop against
+55° (62.5° on the schematic). Taking the 16 fF of wiring off booster_p's two fold nodes in the
+extracted netlist gave 60.3°, so the fold-node pole had come down toward the booster's 290 MHz
+unity-gain frequency. Drawing the PMOS cascodes with half the fingers, and the OTA's internal
+nodes nearest their rows, took psp from 36 to 22 fF but the loop only to 50.1°. The fold nodes
+of booster_p join devices in both OTA rows and cannot be shortened much in this floorplan, so
+each booster_p output now carries a 50 fF MIM capacitor to VDDA (XCbpp, XCbpn, left of the
+array). Its unity-gain frequency falls to 180 MHz at ss, 0 °C, twice the stage loops' 60 to
+100 MHz, and its margin rises to 67.8°. The pm bench also got `option klu`: with the extracted
+stages every AC analysis took a minute with the sparse solver.
