@@ -467,3 +467,34 @@ each booster_p output now carries a 50 fF MIM capacitor to VDDA (XCbpp, XCbpn, l
 array). Its unity-gain frequency falls to 180 MHz at ss, 0 °C, twice the stage loops' 60 to
 100 MHz, and its margin rises to 67.8°. The pm bench also got `option klu`: with the extracted
 stages every AC analysis took a minute with the sparse solver.
+
+### Booster input pairs left beside their folding devices
+
+The OTA's input pair is common-centroid (ABBA about the split tail) and its cascodes and loads
+are mirrored, one device a side. The booster input pairs are not interdigitated: booster_n's
+pair sits on the two sides of its tail, and booster_p's two halves sit at the two ends of the
+NMOS row, each beside the folding devices it drives. A trial with booster_n's pair ABBA about
+its tail and booster_p's pair interdigitated at the middle of the row took booster_p's fold
+nodes from 17 to 24 fF and booster_n's from 17 to 20 fF, and the least booster margin in the pm
+bench at ss, 0 °C from 62.9° to 56.9°, so the trial was not kept. A booster's input offset only
+moves the cascode's source by a few millivolts, which the OTA's headroom takes.
+
+### pm bench operating points with the extracted stages: three attempts
+
+With the extracted stages the pm bench's sparse solver took about a minute for each of its 28
+AC analyses, six to eight times its CPU ceiling of 2 minutes a run. With `option klu` a run
+takes 0.9 to 1.6 minutes (run F), and seven of the nine points give every margin. At ff, 0 and
+27 °C KLU fails the operating point of phase 1 ("Transient op failed, timestep too small") after
+gmin and source stepping, and ngspice's error voids the run. These were tried, each on the ff
+runs of the bench:
+
+| Attempt | Change | ff, 0 °C | ff, 27 °C | ff, 70 °C | Other points |
+|---|---|---|---|---|---|
+| 1 | `rshunt=1e12` on every node | met | met | failed | not run |
+| 2 | the first operating point of each phase with the sparse solver, AC with KLU, `rshunt=1e10` | met | met | met | tt, 0 °C and ss, 27 °C settled in a wrong state (outputs at ground), the pm check refused it |
+| 3 | as 2 without `rshunt`, and the sparse solver again when the check refuses KLU's point | failed | failed | met | not run |
+
+In attempt 3 the first, failed KLU operating point already voids the run, whatever the script
+does after it, and taking phase 1 first made ff, 0 and 27 °C both fail. The bench stays at
+`option klu`, and the row stays open: at the seven points that ran, the least margin is 62.9°
+(S2's booster_n loop at ss, 0 °C).
