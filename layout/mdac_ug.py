@@ -434,14 +434,13 @@ class Drawing:
                 x = chosen[net]
                 low, high = extent(net)
                 self.box("Metal4", x - 0.15, low, x + 0.15, high)
-                self.trunk_list = getattr(self, "trunk_list", []) + [(net, x, low, high)]
                 for y, left, right in tracks.values():
                     self.cut("Via3", x, y)
                 for span in tracks.values():
                     span[1], span[2] = min(span[1], x), max(span[2], x)
             for y, left, right in tracks.values():
                 self.box("Metal3", left - 0.3, y - 0.15, right + 0.3, y + 0.15)
-            if net in ports or os.environ.get("COCADO_LABEL_ALL"):
+            if net in ports:
                 y, left, right = next(iter(tracks.values()))
                 self.label("Metal3", net, (left + right) / 2, y)
         missing = sorted(set(ports) - set(spans))
@@ -679,12 +678,6 @@ def main():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)
     print("mdac_ug: %.1f x %.1f um, written to %s" % (width, y, OUTPUT))
-    if os.environ.get("COCADO_DUMP"):
-        for key, channel in drawing.channels.items():
-            print(key, " ".join(net or "-" for net in channel["nets"]))
-        for net, x, low, high in getattr(drawing, "trunk_list", []):
-            print("trunk", net, round(x, 2), round(low, 1), round(high, 1))
 
 
-if __name__ in ("__main__", "pya", "__builtin__") or os.environ.get("COCADO_DUMP") is None:
-    drawing = main()
+main()
