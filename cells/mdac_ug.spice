@@ -98,9 +98,9 @@ XBN nsp nsn BNOP BNON VSETN VBBP VBBNS VBBNC VDDA VSS booster_n
 XBP psp psn BPOP BPON VSETP VBBN VBBPS VBBPC VDDA VSS booster_p
 
 * booster_p output loads
-* The drawn fold nodes of booster_p carry 16 fF each, which took its loop to 50 degrees at ss,
-* 0 C. 50 fF on each output brings its unity-gain frequency down to about 200 MHz there, still
-* twice the stage loops', for 64 degrees.
+* The drawn fold nodes of booster_p carry 16 fF each, which took its loop to 49 degrees at ss,
+* 0 C. 50 fF on each output brings its unity-gain frequency down to about 180 MHz there, still
+* twice the stage loops', for 68 degrees.
 XCbpp BPOP VDDA cap_cmim w=5.77u l=5.77u
 XCbpn BPON VDDA cap_cmim w=5.77u l=5.77u
 .ends mdac_ug

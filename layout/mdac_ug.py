@@ -8,12 +8,10 @@
 
 import os
 import re
-import sys
 
 import pya
 
-ROOT = os.environ.get("COCADO_ROOT", ".")
-OUTPUT = os.environ.get("COCADO_GDS", os.path.join(ROOT, "build", "gds", "mdac_ug.gds"))
+OUTPUT = os.path.join("build", "gds", "mdac_ug.gds")
 CELLS = ["tgate", "comparator", "ota", "booster_n", "booster_p", "cmfb", "mdac_ug"]
 
 LAYER = {
@@ -146,6 +144,7 @@ class Drawing:
         self.channels = {}
         self.pins = []       # (net, x, track y, channel)
         self.legs = []       # (net, x, y) Metal4 ends under the capacitor array
+        self.quiet_legs = {} # summing-node legs, which run on down as trunks
         self.metal4 = []     # (x, y0, y1) of each vertical Metal4 line
 
     def box(self, layer, x0, y0, x1, y1):
@@ -373,7 +372,7 @@ class Drawing:
             span[1], span[2] = min(span[1], x), max(span[2], x)
         axis = (x_min + x_max) / 2
         quiet, chosen = [], {}
-        fixed_legs = getattr(self, "quiet_legs", {})
+        fixed_legs = self.quiet_legs
 
         def extent(net):
             ys = [y for y, left, right in spans[net].values()]
@@ -597,7 +596,7 @@ def slices(prefix, names, fold=1):
 
 
 def main():
-    subckts = read_subckts([os.path.join(ROOT, "cells", cell + ".spice") for cell in CELLS])
+    subckts = read_subckts([os.path.join("cells", cell + ".spice") for cell in CELLS])
     devices = flatten(subckts, "mdac_ug")
     drawing = Drawing("mdac_ug", devices)
 
