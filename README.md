@@ -29,9 +29,10 @@ each device's fingers merged back, see below). S2 is the same cell as S1, so it 
 extracted too. Every other block is still its schematic. The logic rows are Icarus runs. Run F is
 `signoff run signoff/mdac_ug.toml` and then `signoff run signoff/cocado.toml` on commit 872e200
 (2026-12-20, 8 cores, 4.2 and 38.5 minutes of wall time, with other runs on the machine during
-the second). `bash .ci/run` with an empty HOME on a clean clone of commit 9ee83f8 (the same circuits,
+the second). `bash .ci/run` with an empty HOME on a clean clone of commit af0b9ba (the same circuits,
 layout and benches) gave every figure below again, unchanged, ending SIGNOFF OPEN for both
-configurations in 2,310 s of wall time and 175.9 core-minutes of CPU. The figures of a row with
+configurations in 1,862 s of wall time and 145.9 core-minutes of CPU, with nothing else on the
+machine. The figures of a row with
 several corners or temperatures are listed in that order, and the margin is taken from the
 worst of them. Run E, on the schematic, is kept in the design notes where a figure is compared.
 
@@ -156,7 +157,7 @@ run, sampled every 5 s).
 | ota_ac, switch | 9, 2 | 1 to 2 s | |
 | planted fault booster_n_swapped_inputs (ota_ac at nine points) | 1 | 9.9 min in all, 6.5 min of it at one point | 3 min |
 | planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 5 s of wall time | 3 min |
-| both sign-off runs (`times`) | | 175.9 core-minutes, 42.6 minutes of wall time | 200 core-minutes |
+| both sign-off runs (`times`) | | 175.9 core-minutes, 42.6 minutes of wall time (the CI pass on af0b9ba alone: 145.9 core-minutes, 31.0 minutes) | 200 core-minutes |
 
 The sndr and sndr40 runs are over their ceiling of 12 minutes. Three attempts at their CPU are
 recorded in doc/design_notes.md (trtol = 15, trtol = 10 and the trapezoidal rule, each of which
