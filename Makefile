@@ -82,11 +82,12 @@ build/cocado_logic_cells.spice: build/cocado_logic.json scripts/netlist_spice.py
 test:
 	python3 -m pytest -q tests
 
-# the project's test command: unit tests, then the whole sign-off
+# the project's test command: unit tests, then the whole sign-off of every configuration
+CONFIGS := clockgen bias ladder fa_dummy mdac_ug cocado
+
 check: all
 	python3 -m pytest -q tests
-	signoff run signoff/mdac_ug.toml
-	signoff run signoff/cocado.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # main job: typical SNDR of the whole converter, spectrum in doc/plots
 sndr: all
