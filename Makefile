@@ -5,28 +5,29 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 LOGIC := rtl/cocado_logic.sv
 
 .PHONY: all logic logic-bench logic-gates netlist layout layout-plot extract test check sndr crossed count clean
+.SECONDARY:
 
 all: logic netlist extract
 
-# stage 1 drawn from the kit's PCells
+# drawn blocks, each from its own script and the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-STAGE_CELLS := $(addprefix cells/,tgate.spice comparator.spice ota.spice booster_n.spice booster_p.spice cmfb.spice mdac_ug.spice)
+DRAWN := mdac_ug clockgen bias ladder fa_dummy
 
-layout: build/gds/mdac_ug.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/mdac_ug.gds: layout/mdac_ug.py $(STAGE_CELLS)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/mdac_ug.py
+build/gds/%.gds: layout/%.py layout/rows.py $(wildcard cells/*.spice)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$*.py
 
-# picture for the datasheet, committed
-layout-plot: build/gds/mdac_ug.gds layout/render.py
+# pictures for the datasheet, committed
+layout-plot: $(DRAWN:%=build/gds/%.gds) layout/render.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py
 
 # Magic's extraction, with each device's fingers merged for simulation
-extract: build/extracted/mdac_ug.merged.spice
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/mdac_ug.merged.spice: build/gds/mdac_ug.gds scripts/merge_fingers.py
-	signoff extract -D merged= --out build/signoff/extract signoff/mdac_ug.toml mdac_ug
-	python3 scripts/merge_fingers.py build/extracted/mdac_ug.spice $@
+build/extracted/%.merged.spice: build/gds/%.gds scripts/merge_fingers.py
+	signoff extract -D merged= --out build/signoff/extract-$* signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # RTL for ngspice's d_cosim
 logic: build/cocado_logic.vvp

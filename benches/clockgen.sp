@@ -15,6 +15,25 @@ Rpd pd_src pd 50
 
 Xdut clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se fs clkd vdda 0 clockgen
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* phase and strobe trunks along the six stages (600 um)
+Crp1 p1 0 60f
+Crp1b p1b 0 60f
+Crp1e p1e 0 60f
+Crp1eb p1eb 0 60f
+Crp1d p1d 0 60f
+Crp1db p1db 0 60f
+Crp2 p2 0 60f
+Crp2b p2b 0 60f
+Crp2e p2e 0 60f
+Crp2eb p2eb 0 60f
+Crp2d p2d 0 60f
+Crp2db p2db 0 60f
+Crso so 0 60f
+Crse se 0 60f
+Crfs fs 0 60f
+
 * loads from the stage cells: about 270 um of NMOS and 820 um of PMOS gate (L = 0.2 um) on each
 * main phase, 80 um and 250 um on each early phase, DAC gating, six comparators on each stage
 * strobe, three on the flash strobe and the logic clock

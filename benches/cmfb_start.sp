@@ -17,6 +17,33 @@ Rinn inn_src inn 100
 Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
 Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* bias lines to all six stages (600 um), VBPC to stages 3 to 6 (400 um), the
+* booster_p lines and VSETP to stages 1 and 2 (250 um)
+Crvbn vbn 0 60f
+Crvcmi vcmi 0 60f
+Crvbp vbp 0 60f
+Crvsetn vsetn 0 60f
+Crvbbp vbbp 0 60f
+Crvbbns vbbns 0 60f
+Crvbbnc vbbnc 0 60f
+Crvbpc vbpc 0 40f
+Crvsetp vsetp 0 25f
+Crvbbn vbbn 0 25f
+Crvbbps vbbps 0 25f
+Crvbbpc vbbpc 0 25f
+* taps along the pipeline: T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the
+* flash, VCM to every stage (600 um), T12 and T20 to stage 1, T16 to the flash (100 um)
+Crt15 t15 0 60f
+Crt17 t17 0 60f
+Crt14 t14 0 60f
+Crt18 t18 0 60f
+Crvcm vcm 0 60f
+Crt12 t12 0 10f
+Crt20 t20 0 10f
+Crt16 t16 0 10f
+
 * phases, clocked for the settling run and held as DC levels for the AC runs
 * phi1 while CLK is high (0 to 25 ns), phi2 while it is low, 1 ns non-overlap, early phases 0.5 ns
 * early, DAC phases 2.5 ns late, each strobe at the fall of its sampling phase. The phi1 sources

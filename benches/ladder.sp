@@ -9,6 +9,19 @@ Rpd pd_src pd 50
 
 Xdut refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* taps along the pipeline: T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the
+* flash, VCM to every stage (600 um), T12 and T20 to stage 1, T16 to the flash (100 um)
+Crt15 t15 0 60f
+Crt17 t17 0 60f
+Crt14 t14 0 60f
+Crt18 t18 0 60f
+Crvcm vcm 0 60f
+Crt12 t12 0 10f
+Crt20 t20 0 10f
+Crt16 t16 0 10f
+
 * kickback: a second ladder with the eight comparators of stages 3 to 6 on T17 and T15
 * Xk1 is bisected against Xideal, which sees ideal threshold sources; the others hold 120 mV.
 Vkdd vddk 0 {vdd}

@@ -7,6 +7,23 @@ Rbias ibias 0 10meg
 Vpd pd 0 0
 Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* bias lines to all six stages (600 um), VBPC to stages 3 to 6 (400 um), the
+* booster_p lines and VSETP to stages 1 and 2 (250 um)
+Crvbn vbn 0 60f
+Crvcmi vcmi 0 60f
+Crvbp vbp 0 60f
+Crvsetn vsetn 0 60f
+Crvbbp vbbp 0 60f
+Crvbbns vbbns 0 60f
+Crvbbnc vbbnc 0 60f
+Crvbpc vbpc 0 40f
+Crvsetp vsetp 0 25f
+Crvbbn vbbn 0 25f
+Crvbbps vbbps 0 25f
+Crvbbpc vbbpc 0 25f
+
 * differential drive around VCMI, input common mode fixed, one source for each OTA
 Vdiff diff 0 dc 0 ac 1
 Einp inp vcmi diff 0 0.5

@@ -32,6 +32,49 @@ Xclk clk pd p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db so se fs clkd vdda
 Xbias ibias pd vbn vbpc vbp vcmi vsetn vbbp vbbns vbbnc vsetp vbbn vbbps vbbpc vdda 0 bias
 Xladder refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* phase and strobe trunks along the six stages (600 um)
+Crp1 p1 0 60f
+Crp1b p1b 0 60f
+Crp1e p1e 0 60f
+Crp1eb p1eb 0 60f
+Crp1d p1d 0 60f
+Crp1db p1db 0 60f
+Crp2 p2 0 60f
+Crp2b p2b 0 60f
+Crp2e p2e 0 60f
+Crp2eb p2eb 0 60f
+Crp2d p2d 0 60f
+Crp2db p2db 0 60f
+Crso so 0 60f
+Crse se 0 60f
+Crfs fs 0 60f
+* bias lines to all six stages (600 um), VBPC to stages 3 to 6 (400 um), the
+* booster_p lines and VSETP to stages 1 and 2 (250 um)
+Crvbn vbn 0 60f
+Crvcmi vcmi 0 60f
+Crvbp vbp 0 60f
+Crvsetn vsetn 0 60f
+Crvbbp vbbp 0 60f
+Crvbbns vbbns 0 60f
+Crvbbnc vbbnc 0 60f
+Crvbpc vbpc 0 40f
+Crvsetp vsetp 0 25f
+Crvbbn vbbn 0 25f
+Crvbbps vbbps 0 25f
+Crvbbpc vbbpc 0 25f
+* taps along the pipeline: T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the
+* flash, VCM to every stage (600 um), T12 and T20 to stage 1, T16 to the flash (100 um)
+Crt15 t15 0 60f
+Crt17 t17 0 60f
+Crt14 t14 0 60f
+Crt18 t18 0 60f
+Crvcm vcm 0 60f
+Crt12 t12 0 10f
+Crt20 t20 0 10f
+Crt16 t16 0 10f
+
 * S1, S2 as its load, and one flip-around stage input as the load of S2
 Xs1 inp inn o1p o1n o1p o1n cm1 cm1 gn1p gn1n gn1p gn1n gp1p gp1n gp1p gp1n
 + refp refn refp refn vcm vcmi t20 t12 p1 p1b p1e p1eb p2 p2b p2d p2db so

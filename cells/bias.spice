@@ -120,20 +120,4 @@ XMswsd VBBPS pdb d10 VSS sg13_lv_nmos w=1u l=0.13u
 XMssd d10 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
 XMoffps VBBPS pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* estimated wire loads, Metal2 at 0.1 fF/um
-* lines to all six stages: 600 um
-CwVBN VBN VSS 60f
-CwVCMI VCMI VSS 60f
-CwVBP VBP VSS 60f
-CwVSETN VSETN VSS 60f
-CwVBBP VBBP VSS 60f
-CwVBBNS VBBNS VSS 60f
-CwVBBNC VBBNC VSS 60f
-* lines to stages 3 to 6: 400 um
-CwVBPC VBPC VSS 40f
-* lines to stages 1 and 2: 250 um
-CwVSETP VSETP VSS 25f
-CwVBBN VBBN VSS 25f
-CwVBBPS VBBPS VSS 25f
-CwVBBPC VBBPC VSS 25f
 .ends bias

@@ -221,21 +221,4 @@ XMfsn2 FS pdb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMcdn CLKD r1b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMcdp CLKD r1b VDDA VDDA sg13_lv_pmos w=2u l=0.2u ng=1
 
-* estimated wire loads: 600 um of Metal2 at 0.1 fF/um for each phase and strobe trunk along the
-* six stages
-CwP1 P1 VSS 60f
-CwP1B P1B VSS 60f
-CwP1E P1E VSS 60f
-CwP1EB P1EB VSS 60f
-CwP1D P1D VSS 60f
-CwP1DB P1DB VSS 60f
-CwP2 P2 VSS 60f
-CwP2B P2B VSS 60f
-CwP2E P2E VSS 60f
-CwP2EB P2EB VSS 60f
-CwP2D P2D VSS 60f
-CwP2DB P2DB VSS 60f
-CwSO SO VSS 60f
-CwSE SE VSS 60f
-CwFS FS VSS 60f
 .ends clockgen

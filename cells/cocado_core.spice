@@ -7,6 +7,49 @@ Xclk CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB SO SE FS CLKD VDDA
 Xbias IBIAS PD VBN VBPC VBP VCMI VSETN VBBP VBBNS VBBNC VSETP VBBN VBBPS VBBPC VDDA VSS bias
 Xladder REFP REFN PD T12 T14 T15 T16 T17 T18 T20 VCM VDDA VSS ladder
 
+* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
+* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* phase and strobe trunks along the six stages (600 um)
+Crp1 P1 VSS 60f
+Crp1b P1B VSS 60f
+Crp1e P1E VSS 60f
+Crp1eb P1EB VSS 60f
+Crp1d P1D VSS 60f
+Crp1db P1DB VSS 60f
+Crp2 P2 VSS 60f
+Crp2b P2B VSS 60f
+Crp2e P2E VSS 60f
+Crp2eb P2EB VSS 60f
+Crp2d P2D VSS 60f
+Crp2db P2DB VSS 60f
+Crso SO VSS 60f
+Crse SE VSS 60f
+Crfs FS VSS 60f
+* bias lines to all six stages (600 um), VBPC to stages 3 to 6 (400 um), the
+* booster_p lines and VSETP to stages 1 and 2 (250 um)
+Crvbn VBN VSS 60f
+Crvcmi VCMI VSS 60f
+Crvbp VBP VSS 60f
+Crvsetn VSETN VSS 60f
+Crvbbp VBBP VSS 60f
+Crvbbns VBBNS VSS 60f
+Crvbbnc VBBNC VSS 60f
+Crvbpc VBPC VSS 40f
+Crvsetp VSETP VSS 25f
+Crvbbn VBBN VSS 25f
+Crvbbps VBBPS VSS 25f
+Crvbbpc VBBPC VSS 25f
+* taps along the pipeline: T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the
+* flash, VCM to every stage (600 um), T12 and T20 to stage 1, T16 to the flash (100 um)
+Crt15 T15 VSS 60f
+Crt17 T17 VSS 60f
+Crt14 T14 VSS 60f
+Crt18 T18 VSS 60f
+Crvcm VCM VSS 60f
+Crt12 T12 VSS 10f
+Crt20 T20 VSS 10f
+Crt16 T16 VSS 10f
+
 * stage 1, unity gain, whole C1 on the reference
 Xs1 INP INN O1P O1N O1P O1N CM1 CM1 GN1P GN1N GN1P GN1N GP1P GP1N GP1P GP1N
 + REFP REFN REFP REFN VCM VCMI T20 T12 P1 P1B P1E P1EB P2 P2B P2D P2DB SO

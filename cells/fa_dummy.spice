@@ -1,11 +1,6 @@
 * fa_dummy: one mdac_fa input, as the stage that drives it sees it
 .subckt fa_dummy INP INN VCMI PS PSB PSE PSEB VDDA VSS
 
-* input lines
-* estimated wire load: 80 um of Metal2 at 0.1 fF/um, the run along a stage's switch row
-CwINP INP VSS 8f
-CwINN INN VSS 8f
-
 * sampling switches
 * mdac_fa sizes its three input switches (Cf, Cq, Cz) about in proportion to their capacitors,
 * so the three branches have about one time constant and load the driver like one switch of
@@ -35,8 +30,9 @@ XCn8 tn bn cap_cmim w=2.85u l=2.85u
 
 * bottom-plate load
 * mdac_fa's feedback switch and DAC devices hang on its bottom plates and are off while it
-* samples. One off gate a side stands for them. Its size makes the dummy with two comparators
-* present 160 fF a side (tt, AC, sampling), an mdac_fa input's 152 fF plus the wire load here.
+* samples. One off gate a side stands for them. Its size made the schematic dummy, with two
+* comparators and 8 fF of estimated input wiring, present 160 fF a side (tt, AC, sampling), an
+* mdac_fa input's 152 fF plus that wiring.
 XSjp bp VCMI VSS VDDA VDDA VSS tgate wn=30u wp=48u l=0.2u ngn=1 ngp=4
 XSjn bn VCMI VSS VDDA VDDA VSS tgate wn=30u wp=48u l=0.2u ngn=1 ngp=4
 

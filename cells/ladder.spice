@@ -56,16 +56,4 @@ XC16 T16 VSS cap_cmim w=25.8u l=25.8u
 XC17 T17 VSS cap_cmim w=36.4u l=36.4u
 XC18 T18 VSS cap_cmim w=25.8u l=25.8u
 XC20 T20 VSS cap_cmim w=18.2u l=18.2u
-* estimated wire loads, Metal2 at 0.1 fF/um (area and fringe to substrate plus one neighbour at
-* minimum spacing, from the kit's Magic extraction rules), taps routed along the pipeline
-* T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the flash, VCM to every stage (600 um)
-Cw15 T15 VSS 60f
-Cw17 T17 VSS 60f
-Cw14 T14 VSS 60f
-Cw18 T18 VSS 60f
-Cwvcm VCM VSS 60f
-* T12 and T20 to stage 1, T16 to the flash (100 um)
-Cw12 T12 VSS 10f
-Cw20 T20 VSS 10f
-Cw16 T16 VSS 10f
 .ends ladder

@@ -6,6 +6,7 @@ import sys
 from collections import OrderedDict
 
 CAPACITOR = re.compile(r"^X\S+\s+\S+\s+\S+\s+cap_cmim(\s+\w+=\S+)*$", re.I)
+RESISTOR = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+(rppd|rsil)(\s+\w+=\S+)*$", re.I)
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -36,7 +37,8 @@ def merge(lines):
             inside = False
         match = MOS.match(stripped)
         if not match:
-            if stripped.upper().startswith("X") and not CAPACITOR.match(stripped):
+            if stripped.upper().startswith("X") and not (CAPACITOR.match(stripped)
+                                                         or RESISTOR.match(stripped)):
                 raise ValueError("unparsed device line: " + stripped)
             out.append(line.rstrip("\n"))
             continue

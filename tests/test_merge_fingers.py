@@ -68,3 +68,17 @@ def test_capacitors_pass_through():
     out = merge_fingers.merge(lines)
     assert "X0 A B cap_cmim l=5.77u w=5.77u" in out
     assert "X1 VSS VSS cap_cmim l=5.77u w=5.77u" in out
+
+
+def test_resistors_pass_through():
+    lines = [".subckt r A B VSS\n", "X0 B A VSS rppd l=9u w=0.5u b=0\n",
+             "X1 A B VSS rsil l=1u w=2u\n", ".ends r\n"]
+    out = merge_fingers.merge(lines)
+    assert "X0 B A VSS rppd l=9u w=0.5u b=0" in out
+    assert "X1 A B VSS rsil l=1u w=2u" in out
+
+
+def test_resistor_without_bulk_fails():
+    lines = [".subckt r A B VSS\n", "X0 B A rppd l=9u w=0.5u\n", ".ends r\n"]
+    with pytest.raises(ValueError):
+        merge_fingers.merge(lines)
