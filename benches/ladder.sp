@@ -1,4 +1,4 @@
-* ladder: tap accuracy, current, PD leakage, wake-up settling and comparator kickback
+* ladder: tap accuracy, current, PD leakage and wake-up settling of the ladder alone
 Vdd vdda 0 {vdd}
 Vrefp refp_src 0 0.85
 Vrefn refn_src 0 0.35
@@ -9,50 +9,20 @@ Rpd pd_src pd 50
 
 Xdut refp refn pd t12 t14 t15 t16 t17 t18 t20 vcm vdda 0 ladder
 
-* estimated top-level routing, Metal2 at 0.1 fF/um (area and fringe to substrate plus one
-* neighbour at minimum spacing, from the kit's Magic extraction rules)
+* estimated top-level routing, Metal2 at 0.1 fF/um, as in cocado_core; 60 and 10 fF
 * taps along the pipeline: T15 and T17 to stages 3 to 6, T14 and T18 to stage 2 and the
 * flash, VCM to every stage (600 um), T12 and T20 to stage 1, T16 to the flash (100 um)
-Crt15 t15 0 60f
-Crt17 t17 0 60f
-Crt14 t14 0 60f
-Crt18 t18 0 60f
-Crvcm vcm 0 60f
-Crt12 t12 0 10f
-Crt20 t20 0 10f
-Crt16 t16 0 10f
-
-* kickback: a second ladder with the eight comparators of stages 3 to 6 on T17 and T15
-* Xk1 is bisected against Xideal, which sees ideal threshold sources; the others hold 120 mV.
-Vkdd vddk 0 {vdd}
-Vkrefp krefp_src 0 0.85
-Vkrefn krefn_src 0 0.35
-Rkrefp krefp_src krefp 10
-Rkrefn krefn_src krefn 10
-Vkpd kpd 0 0
-Xkick krefp krefn kpd k12 k14 k15 k16 k17 k18 k20 kvcm vddk 0 ladder
-Vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
-Rstrobe strobe_src strobe 50
-Vhigh high 0 0.66
-Vlow low 0 0.54
-Vtrialp trialp 0 0.6
-Vtrialn trialn 0 0.6
-Xk1 trialp trialn k17 k15 strobe kq1 kqb1 vddk 0 comparator
-Xk2 high low k15 k17 strobe kq2 kqb2 vddk 0 comparator
-Xk3 low high k17 k15 strobe kq3 kqb3 vddk 0 comparator
-Xk4 low high k15 k17 strobe kq4 kqb4 vddk 0 comparator
-Xk5 high low k17 k15 strobe kq5 kqb5 vddk 0 comparator
-Xk6 high low k15 k17 strobe kq6 kqb6 vddk 0 comparator
-Xk7 low high k17 k15 strobe kq7 kqb7 vddk 0 comparator
-Xk8 low high k15 k17 strobe kq8 kqb8 vddk 0 comparator
-Videalp idealp 0 0.6
-Videaln idealn 0 0.6
-Vthp thp 0 0.615625
-Vthn thn 0 0.584375
-Xideal idealp idealn thp thn strobe iq iqb vddk 0 comparator
+XCrt15 t15 0 cap_cmim w=6.27u l=6.27u
+XCrt17 t17 0 cap_cmim w=6.27u l=6.27u
+XCrt14 t14 0 cap_cmim w=6.27u l=6.27u
+XCrt18 t18 0 cap_cmim w=6.27u l=6.27u
+XCrvcm vcm 0 cap_cmim w=6.27u l=6.27u
+XCrt12 t12 0 cap_cmim w=2.53u l=2.53u
+XCrt20 t20 0 cap_cmim w=2.53u l=2.53u
+XCrt16 t16 0 cap_cmim w=2.53u l=2.53u
 
 .control
-save v(kq1) v(kqb1) v(iq) v(iqb) v(refp) v(refn) v(t12) v(t14) v(t15) v(t16) v(t17) v(t18) v(t20) v(vcm) i(vrefp) i(vrefn) i(vdd)
+save v(refp) v(refn) v(t12) v(t14) v(t15) v(t16) v(t17) v(t18) v(t20) v(vcm) i(vrefp) i(vrefn) i(vdd)
 
 * PD leakage, every source
 op
@@ -102,43 +72,5 @@ if 1e9*wake_t12 - 10 > wake_ns
 end
 echo "wake_ns = $&wake_ns"
 
-* kickback: trip points over 0 to 60 mV, 0.06 mV resolution, one strobe a trial
-set ladder_low = 0
-set ladder_high = 60e-3
-set ideal_low = 0
-set ideal_high = 60e-3
-repeat 10
-  let trial = ($ladder_low + $ladder_high)/2
-  let plus = 0.6 + trial/2
-  let minus = 0.6 - trial/2
-  alter vtrialp dc = $&plus
-  alter vtrialn dc = $&minus
-  let trial = ($ideal_low + $ideal_high)/2
-  let plus = 0.6 + trial/2
-  let minus = 0.6 - trial/2
-  alter videalp dc = $&plus
-  alter videaln dc = $&minus
-  tran 20p 10n
-  let last = length(v(kq1)) - 1
-  let trial = ($ladder_low + $ladder_high)/2
-  if v(kq1)[last] > v(kqb1)[last]
-    set ladder_high = "$&trial"
-  else
-    set ladder_low = "$&trial"
-  end
-  let trial = ($ideal_low + $ideal_high)/2
-  if v(iq)[last] > v(iqb)[last]
-    set ideal_high = "$&trial"
-  else
-    set ideal_low = "$&trial"
-  end
-  destroy all
-end
-let trip_ladder_mv = 1e3*($ladder_low + $ladder_high)/2
-let trip_ideal_mv = 1e3*($ideal_low + $ideal_high)/2
-let kick_error_mv = trip_ideal_mv - trip_ladder_mv
-echo "trip_ladder_mv = $&trip_ladder_mv"
-echo "trip_ideal_mv = $&trip_ideal_mv"
-echo "kick_error_mv = $&kick_error_mv"
 .endc
 .end

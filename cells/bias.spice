@@ -8,6 +8,9 @@
 * branch has a second device in series that PD turns off, because a single off lv NMOS leaks
 * about 15 nA at ff, 70 C. The PD switches and pull-ups are minimum devices (1/0.13 um) unless
 * noted: they carry at most one branch current.
+* Resistors longer than 20 um are series segments of 12 to 17 um, as drawn. The two heads of a
+* segment add about 70 ohm, so each segment is 0.27 um shorter than an equal share of the
+* length, which keeps each resistor's value.
 
 * power-down control
 XMpdn pdb PD VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -22,23 +25,28 @@ XMdump IBIAS PD VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMn0 VBBN VBBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 XMoffn0 VBBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* PMOS master, 10 uA, also the booster_n tail and load line VBBP
-* two units each
-XMs1 s1 VBBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
-XMsw1 VBBP pdb s1 VSS sg13_lv_nmos w=1u l=0.13u
-XMp0 VBBP VBBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
+* PMOS master, 30 uA, also the booster_n tail and load line VBBP
+* Six units each: VBBP carries about 4 pF of PMOS gate, and with two units (10 uA) it slewed
+* for most of the wake-up and the lines behind it took up to 490 ns to settle (bias bench, ss).
+* The 2 um switch keeps the copy within 1 % of its units' current. 1 um dropped enough at 30 uA
+* to cut it by 4 %, and 3 um leaked 2.5 nA more than 1 um in PD at ff, 70 C.
+XMs1 s1 VBBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
+XMsw1 VBBP pdb s1 VSS sg13_lv_nmos w=2u l=0.13u
+XMp0 VBBP VBBP VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6
 XMoffp0 VBBP pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* VCMI replica: a diode copy of two input fingers on the tail's V_DS
-* six units, 30 uA: twice one finger's current, for an output impedance near 7 kohm
-XMpa a1 VBBP VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6
-* 2 um switch for 30 uA
-XMswa VCMI PD a1 VDDA sg13_lv_pmos w=2u l=0.13u
-* two 3/0.3 um fingers of the input device, 15 uA each
-XMic VCMI VCMI xa VSS sg13_lv_nmos w=6u l=0.3u ng=2
-* 4.1 kohm carries 30 + 5 uA, so the replica tail node sits near 0.14 V. The real tail node
+* VCMI replica: a diode copy of four input fingers on the tail's V_DS
+* twelve units, 60 uA, for an output impedance near 3.5 kohm: with the summing nodes that it
+* charges through the stages' switches VCMI carries about 7 pF, and at 30 uA its settling set
+* the wake-up time
+XMpa a1 VBBP VDDA VDDA sg13_lv_pmos w=48u l=2u ng=12
+* 4/0.18 um switch for 60 uA, long for less leakage in PD
+XMswa VCMI PD a1 VDDA sg13_lv_pmos w=4u l=0.18u
+* four 3/0.3 um fingers of the input device, 15 uA each
+XMic VCMI VCMI xa VSS sg13_lv_nmos w=12u l=0.3u ng=4
+* 2.2 kohm carries 60 + 5 uA, so the replica tail node sits near 0.14 V. The real tail node
 * ends about 15 mV lower, because the diode has more V_DS than the input pair.
-XRt xa VSS VSS rppd w=1u l=15.5u
+XRt xa VSS VSS rppd w=2u l=16.75u
 * 1 pF against the kicks of twelve summing-node switches every clock
 XCcmi VCMI VSS cap_cmim w=25.8u l=25.8u
 
@@ -47,7 +55,14 @@ XCcmi VCMI VSS cap_cmim w=25.8u l=25.8u
 XMpn b1 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 XMswn VSETN PD b1 VDDA sg13_lv_pmos w=1u l=0.13u
 * 33 kohm above the replica tail node puts the NMOS cascode sources about 0.16 V above the tail
-XRn VSETN xa VSS rppd w=1u l=125u
+XRn1 VSETN rn1 VSS rppd w=1u l=15.385u
+XRn2 rn1 rn2 VSS rppd w=1u l=15.385u
+XRn3 rn2 rn3 VSS rppd w=1u l=15.385u
+XRn4 rn3 rn4 VSS rppd w=1u l=15.385u
+XRn5 rn4 rn5 VSS rppd w=1u l=15.385u
+XRn6 rn5 rn6 VSS rppd w=1u l=15.385u
+XRn7 rn6 rn7 VSS rppd w=1u l=15.385u
+XRn8 rn7 xa VSS rppd w=1u l=15.385u
 * 0.3 pF against coupling between the six boosters on the line
 XCsetn VSETN VSS cap_cmim w=14u l=14u
 
@@ -65,7 +80,16 @@ XMoffb VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 * resistor lets VSETP fall to VSS in PD, which turns off the set-point device in booster_p.
 * 4/0.18 um: a drop of a few mV, and little leakage in PD
 XMswp0 r5 PD VDDA VDDA sg13_lv_pmos w=4u l=0.18u
-XRp r5 VSETP VSS rppd w=1u l=152u
+XRp1 r5 rp1 VSS rppd w=1u l=14.955u
+XRp2 rp1 rp2 VSS rppd w=1u l=14.955u
+XRp3 rp2 rp3 VSS rppd w=1u l=14.955u
+XRp4 rp3 rp4 VSS rppd w=1u l=14.955u
+XRp5 rp4 rp5 VSS rppd w=1u l=14.955u
+XRp6 rp5 rp6 VSS rppd w=1u l=14.955u
+XRp7 rp6 rp7 VSS rppd w=1u l=14.955u
+XRp8 rp7 rp8 VSS rppd w=1u l=14.955u
+XRp9 rp8 rp9 VSS rppd w=1u l=14.955u
+XRp10 rp9 VSETP VSS rppd w=1u l=14.955u
 XMswp VSETP pdb d5 VSS sg13_lv_nmos w=1u l=0.13u
 * one unit
 XMs5 d5 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
@@ -78,10 +102,24 @@ XCsetp VSETP VDDA cap_cmim w=14u l=14u
 XMpc e1 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 XMswc VBBNC PD e1 VDDA sg13_lv_pmos w=1u l=0.13u
 XMkc VBBNC VBBNC yc VSS sg13_lv_nmos w=2u l=0.3u
-XRc yc VSS VSS rppd w=1u l=138u
+XRc1 yc rc1 VSS rppd w=1u l=17.01u
+XRc2 rc1 rc2 VSS rppd w=1u l=17.01u
+XRc3 rc2 rc3 VSS rppd w=1u l=17.01u
+XRc4 rc3 rc4 VSS rppd w=1u l=17.01u
+XRc5 rc4 rc5 VSS rppd w=1u l=17.01u
+XRc6 rc5 rc6 VSS rppd w=1u l=17.01u
+XRc7 rc6 rc7 VSS rppd w=1u l=17.01u
+XRc8 rc7 VSS VSS rppd w=1u l=17.01u
 
 * VBBPC, booster_p cascode gates, the same below VDDA
-XRd VDDA yd VSS rppd w=1u l=138u
+XRd1 VDDA rd1 VSS rppd w=1u l=17.01u
+XRd2 rd1 rd2 VSS rppd w=1u l=17.01u
+XRd3 rd2 rd3 VSS rppd w=1u l=17.01u
+XRd4 rd3 rd4 VSS rppd w=1u l=17.01u
+XRd5 rd4 rd5 VSS rppd w=1u l=17.01u
+XRd6 rd5 rd6 VSS rppd w=1u l=17.01u
+XRd7 rd6 rd7 VSS rppd w=1u l=17.01u
+XRd8 rd7 yd VSS rppd w=1u l=17.01u
 XMkd VBBPC VBBPC yd VDDA sg13_lv_pmos w=2u l=0.3u
 XMswd VBBPC pdb d7 VSS sg13_lv_nmos w=1u l=0.13u
 XMsd d7 VBBN VSS VSS sg13_lv_nmos w=2u l=4u
@@ -97,7 +135,10 @@ XMoffp8 VBP pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * VBPC, PMOS cascode gates of the unboosted stages
 * two 3/0.5 um cascode fingers at 15 uA under 13.3 kohm: the cascode sources sit 0.2 V below VDDA
-XR9 VDDA y9 VSS rppd w=1u l=51u
+XR91 VDDA r91 VSS rppd w=1u l=12.545u
+XR92 r91 r92 VSS rppd w=1u l=12.545u
+XR93 r92 r93 VSS rppd w=1u l=12.545u
+XR94 r93 y9 VSS rppd w=1u l=12.545u
 XMcp9 VBPC VBPC y9 VDDA sg13_lv_pmos w=6u l=0.5u ng=2
 XMsw9 VBPC pdb d9 VSS sg13_lv_nmos w=1u l=0.13u
 * three units
