@@ -248,6 +248,27 @@ Rdac6qn xs6.bqn vcm 100meg
 Rdac6zp xs6.bzp vcm 100meg
 Rdac6zn xs6.bzn vcm 100meg
 
+* DC copies of the feedback capacitors
+* At DC an amplifying stage has no feedback, because its capacitors are open and its summing
+* nodes hang on the 100 Mohm holds, so its differential output is left to the open-loop gain.
+* Once the extracted stages broke the exact P/N symmetry, Newton moved the outputs of S4 and S6
+* by about 1 mV at every iteration and never converged in phase 1 at ff, 0 and 27 C, and the gmin
+* and source stepping that followed swamped the holds. 10 Gohm from each FB net to its summing
+* node closes that loop at DC, with a gain of 100 against the summing-node hold, and is open
+* above a few hundred Hz. It moves the summing nodes by under 1 mV.
+Rfb1p f1p xs1.sump 10g
+Rfb1n f1n xs1.sumn 10g
+Rfb2p f2p xs2.sump 10g
+Rfb2n f2n xs2.sumn 10g
+Rfb3p f3p xs3.sump 10g
+Rfb3n f3n xs3.sumn 10g
+Rfb4p f4p xs4.sump 10g
+Rfb4n f4n xs4.sumn 10g
+Rfb5p f5p xs5.sump 10g
+Rfb5n f5n xs5.sumn 10g
+Rfb6p f6p xs6.sump 10g
+Rfb6n f6n xs6.sumn 10g
+
 * decisions
 * Every stage holds D = 0 (DH low, DL high) and the flash all zeros. The SR latches have no
 * preferred state in an operating point, so 1 GH chokes set them and are open in the AC runs.
