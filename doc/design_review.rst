@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each row is a
 fault that they showed with a concrete case, the fix taken into the plan, and the test or run
 that covers it now. Rows 10 and 11 come from a second reading of the plan and the
-specification, and rows 12 to 15 from a review of the gain-boosted OTA that replaced the first
-cut's telescopic one.
+specification, rows 12 to 15 from a review of the gain-boosted OTA that replaced the first
+cut's telescopic one, and rows 16 to 22 from a review of the plan to draw the clock generator,
+bias, ladder and dummy after stage 1 was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +141,63 @@ cut's telescopic one.
        logic has 43 flip-flops all in reset during PD, and the pd bench takes the current
        from two settled windows.
      - pd bench, row pd_current at ff, 70 °C
+   * - 16
+     - The drawn stage's own row could not be judged on its extraction. Its residue bench also
+       holds the clock generator, bias, ladder and stage-input dummy, which were not drawn, so
+       the row read "met on the schematic" and stayed open.
+     - serious
+     - The four blocks are drawn, each by its own script with the matching it needs, and each
+       has a configuration of kind analog with one locked row on that block alone.
+     - residue row of signoff/mdac_ug.toml; rows nonoverlap, ready, tap_error and
+       input_capacitance of the four block configurations
+   * - 17
+     - ota_pm was not measured at ff, 0 and 27 °C. With the extracted stages KLU failed the
+       operating point of phase 1, and the sparse solver took six to eight times the bench's
+       CPU ceiling.
+     - serious
+     - The cause was an amplifying stage with no feedback at DC, whose differential output
+       the extracted stages' asymmetry left to the open-loop gain. The pm bench closes each
+       stage's loop at DC through 10 Gohm from FB to the summing node, and a failed operating
+       point is a failed run.
+     - row ota_pm at the nine corner and temperature points, each run under 2 minutes of one
+       core
+   * - 18
+     - A bias start-up limit of 250 ns could not be met. VBBP carries about 3.8 pF of gate from
+       a 10 µA master, and the booster lines took 325 to 384 ns on the schematic.
+     - serious
+     - The row is locked at 400 ns against the operating point with PD low. The bias master
+       was raised to 30 µA and the VCMI replica doubled, for 60 µW, after the stages' loads
+       on their own deck took the lines to 488 ns.
+     - bias row ready at 0, 27 and 70 °C at every corner, extracted
+   * - 19
+     - The CI pass would exceed 200 core-minutes once four more blocks were extracted and the
+       pm bench ran at every point, with the model, flow and faults still to come.
+     - serious
+     - The planted booster fault runs ota_ac at one point (own row ota_gain_typical) instead
+       of nine, the clock generator's row uses a short deck, and the pm bench's operating
+       point was fixed at its cause instead of with the sparse solver. Every run has a line
+       in the README's CPU table.
+     - .ci/run's CPU sum and the README's CPU table
+   * - 20
+     - The dummy's capacitance band seemed to be twice its definition (not confirmed). The on
+       switches' channels add about 150 fF to the 150 fF of capacitors and wiring.
+     - none
+     - The band of 258 to 315 fF stands, with its definition in the row.
+     - fa_dummy row input_capacitance at tt, extracted
+   * - 21
+     - The clock generator's locked row guards its widest margin. The strobes lead P1's fall by
+       only 0.07 ns (stage) and 0.14 ns (flash) at ff, the early lead is 0.40 ns against
+       0.3 ns, and ff had only been run at 70 °C.
+     - minor
+     - The row runs at 0, 27 and 70 °C, and the clock generator's own configuration holds the
+       early lead at 0.3 ns or more and both strobe leads above zero.
+     - clockgen rows nonoverlap, early_lead, strobe_lead and flash_strobe_lead at every corner
+       and temperature, extracted
+   * - 22
+     - The ladder row's bench held nine comparators for the kickback test, so its figure would
+       count as schematic, and not all segments are equal.
+     - minor
+     - A ladder-only deck for the row, the kickback test in its own deck, and the 30 inner
+       segments drawn as one row of equal units with a dummy at each end.
+     - ladder row tap_error at every corner and temperature, extracted; benches/ladder_kick.sp
+       by hand

@@ -285,13 +285,7 @@ def main():
     if drawing.place_legs(delay_y - 0.5) < y:
         raise RuntimeError("the delays' channel runs into the top row")
 
-    missing = sorted(set(drawing.devices) - drawing.placed)
-    if missing:
-        raise RuntimeError("devices not drawn: " + " ".join(missing))
-
-    drawing.wire(subckts["clockgen"]["ports"], -4.0, width + 4.0)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
+    drawing.finish(subckts["clockgen"]["ports"], -4.0, width + 4.0, OUTPUT)
     print("clockgen: %.1f x %.1f um, rows off their axis by %s um, twins off by %.2f um, "
           "written to %s" % (width, top, " ".join("%.2f" % e for e in errors),
                              twin_error(drawing), OUTPUT))

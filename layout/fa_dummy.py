@@ -101,14 +101,7 @@ def main():
     if drawing.place_legs(array_y) < y:
         raise RuntimeError("the array's channel runs into the top row")
 
-    missing = [name for name, device in drawing.devices.items()
-               if device["kind"] != "cap" and name not in drawing.placed]
-    if missing:
-        raise RuntimeError("devices not drawn: " + " ".join(missing))
-
-    drawing.wire(subckts["fa_dummy"]["ports"], -4.0, width + 4.0)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
+    drawing.finish(subckts["fa_dummy"]["ports"], -4.0, width + 4.0, OUTPUT, unchecked=("cap",))
     print("fa_dummy: %.1f x %.1f um, written to %s" % (width, array_y + height, OUTPUT))
 
 

@@ -66,13 +66,7 @@ def main():
     if drawing.place_legs(array_y) < high:
         raise RuntimeError("the capacitor channel runs into the segment row")
 
-    missing = sorted(name for name in drawing.devices if name not in drawing.placed)
-    if missing:
-        raise RuntimeError("devices not drawn: " + " ".join(missing))
-
-    drawing.wire(subckts["ladder"]["ports"], -4.0, width + 4.0)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
+    drawing.finish(subckts["ladder"]["ports"], -4.0, width + 4.0, OUTPUT)
     print("ladder: %.1f x %.1f um, written to %s" % (width, top, OUTPUT))
 
 

@@ -258,14 +258,7 @@ def main():
         raise RuntimeError("the array's channel runs into the top row")
     y = array_y + array_height
 
-    missing = [name for name, device in drawing.devices.items()
-               if device["kind"] != "cap" and name not in drawing.placed]
-    if missing:
-        raise RuntimeError("devices not drawn: " + " ".join(missing))
-
-    drawing.wire(subckts["mdac_ug"]["ports"], -4.0, width + 4.0)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
+    drawing.finish(subckts["mdac_ug"]["ports"], -4.0, width + 4.0, OUTPUT, unchecked=("cap",))
     print("mdac_ug: %.1f x %.1f um, written to %s" % (width, y, OUTPUT))
 
 

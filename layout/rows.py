@@ -2,6 +2,7 @@
 # hand-ordered rows, Metal2 drops to Metal3 tracks in the channels beside each row, and one Metal4
 # trunk a net. Run by KLayout from the project root.
 
+import os
 import re
 
 import pya
@@ -339,6 +340,17 @@ class Drawing:
         return y_top - 0.8 - len(nets) * self.TRACK
 
     # tracks and trunks
+
+    def finish(self, ports, x_min, x_max, output, unchecked=()):
+        """Checks that every device of the schematic is drawn, wires the nets and writes the GDS.
+        unchecked: device kinds that the script draws without marking them placed."""
+        missing = sorted(name for name, device in self.devices.items()
+                         if device["kind"] not in unchecked and name not in self.placed)
+        if missing:
+            raise RuntimeError("devices not drawn: " + " ".join(missing))
+        self.wire(ports, x_min, x_max)
+        os.makedirs(os.path.dirname(output), exist_ok=True)
+        self.layout.write(output)
 
     def wire(self, ports, x_min, x_max):
         spans = {}

@@ -479,7 +479,7 @@ nodes from 17 to 24 fF and booster_n's from 17 to 20 fF, and the least booster m
 bench at ss, 0 °C from 62.9° to 56.9°, so the trial was not kept. A booster's input offset only
 moves the cascode's source by a few millivolts, which the OTA's headroom takes.
 
-### pm bench operating points with the extracted stages: three attempts
+### pm bench operating points with the extracted stages
 
 With the extracted stages the pm bench's sparse solver took about a minute for each of its 28
 AC analyses, six to eight times its CPU ceiling of 2 minutes a run. With `option klu` a run
@@ -495,6 +495,113 @@ runs of the bench:
 | 3 | as 2 without `rshunt`, and the sparse solver again when the check refuses KLU's point | failed | failed | met | not run |
 
 In attempt 3 the first, failed KLU operating point already voids the run, whatever the script
-does after it, and taking phase 1 first made ff, 0 and 27 °C both fail. The bench stays at
-`option klu`, and the row stays open: at the seven points that ran, the least margin is 62.9°
-(S2's booster_n loop at ss, 0 °C).
+does after it, and taking phase 1 first made ff, 0 and 27 °C both fail. After these three the
+row stood open in run F, with a least margin of 62.9° at the seven points that ran.
+
+The fourth attempt found the cause. At DC an amplifying stage has no feedback, because its
+capacitors are open and its summing nodes hang on the bench's 100 Mohm holds, so its
+differential output is left to the open-loop gain. The schematic stages are exactly symmetric
+and never excite that mode, but the extracted ones are not: with the fallbacks off, Newton in
+phase 1 at ff, 0 °C stopped after 100 iterations with the differential outputs of S4 and S6
+moving about 1 mV at every iteration, and the gmin and source stepping that followed swamped the
+holds that define the point. Under KLU the stepping also could not act on the ladder's inner
+nodes. With exact nodesets on every node Newton converged in 6 iterations, so the point was on
+the edge. These were tried at ff, 0 °C:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 4a | 10 Mohm or 10 kohm across S1's outputs, `itl1=1000` | failed |
+| 4b | `gminsteps=0 srcsteps=0`, so that ngspice falls through to its transient operating point | converged in 217 to 315 iterations, but on a transient point with S2's output 2.8 mV off the DC solution, and 3 s slower an analysis; not kept |
+| 4c | 10 Gohm from each FB net to its own summing node, a DC copy of the feedback capacitors | converged by Newton alone in 44 iterations; kept |
+
+The 10 Gohm holds close each stage's differential loop at DC with a gain of 100 against the
+summing-node hold and are open above a few hundred hertz, below the sweep's 10 kHz start. At
+tt, 27 °C every margin moved by under 0.03° and every gain and unity-gain frequency by under
+0.5 %. The pm bench now gives all 28 margins at the nine points, 48 to 89 s of one core a run.
+
+## Clock generator drawn
+
+layout/clockgen.py draws the clock generator with the PD gate, run latch, clock buffers and PD
+latches in two rows at the bottom, and the phase drivers in three rows above them, phi1 left of
+the axis and phi2 right. Twenty-two driver pairs (early, early complement, main, complement, DAC
+and strobe) are mirrored within 0.4 µm, and so are the trunks of the twelve pairs of phase nets.
+The request and k gates differ between the phases in the schematic, so they sit at the outer
+ends. The non-overlap and DAC resistors lie flat under their capacitors.
+
+1. The first drawing failed LVS with CLK, PD and two inner nets split, and DRC with Gat.e, Gat.b
+   and M2.b errors. Below 0.3 µm of width the kit's PCell draws a dogbone, whose poly ends under
+   the channel and never reaches the row's gate bar. Such devices are now drawn apart, with the
+   gate bar reaching up to the poly.
+2. Ties placed side by side in the PMOS rows broke the nBuLay spacing (NBL.b). They are now
+   spread between devices.
+3. The ties that the row drawer adds put the mirrored drivers up to 4.4 µm off their mirror
+   places. The mirrored sections now place their own ties, and phi2's r2 and k2 PMOS are drawn
+   with twice the fingers at the same width to balance the rows.
+4. CLK first carried 5.8 fF of wiring, so the clock input was 8.4 fF and drew 0.22 µA at ff,
+   70 °C against the 5 fF guideline of the power-down budget. Its tracks now run next to the
+   rows, and the drawn clock input is 4.7 fF (0.12 µA).
+5. Without `.option noopiter` the short deck's operating point at ss failed gmin stepping at
+   every temperature, as in the long clockgen bench, so the short deck keeps it.
+
+On the extraction the whole phase chain moves about 0.25 ns later (wiring on ck and ckn), and
+the DAC phases 0.35 to 0.55 ns later (about 26 fF on p1bdac and p2bdac). The strobe still leads
+the DAC phase by 3.8 ns or more. The thinnest margins are at ff: an early lead of 0.320 ns
+against 0.3 ns and a stage strobe lead of 0.082 ns (schematic 0.340 and 0.092 ns).
+
+## Bias network drawn
+
+layout/bias.py draws the bias network in four MOSFET rows, with the resistor segments above
+them and the three capacitors on top. The NMOS 2/4 µm units and the PMOS 4/2 µm units each
+stand in one row, every copy interleaved with its master about the row's middle.
+
+The locked ready row counts from PD falling until every line stays within 1 % of its level in
+the operating point with PD low, on a deck that holds the bias cell with the six stages' loads
+as kit devices. VCMI and VBP reach no gates directly but charge the summing-node switches and
+sampling capacitors and the CMFB refresh capacitors every clock, so the deck loads them with
+those devices, switches closed. On that deck the bias as it stood settled in 391 to 488 ns
+(schematic), VSETN last, then VCMI. VBBP slewed at 10 µA into about 4 pF, VCMI had a time
+constant near 48 ns (about 7 pF on 7 kΩ), and VSETN follows VCMI through the replica tail node.
+
+| Attempt | Change | ss, 70 °C |
+|---|---|---|
+| 1 | PMOS master 6 units (30 µA) | 364 ns |
+| 2 | master 8 or 10 units | about 355 ns, held by VCMI's own time constant |
+| 3 | VCMI replica doubled, master as before | 480 ns |
+| 4 | master 6 units and replica doubled | 284 ns (schematic), 290 ns (extracted) |
+
+The fourth was kept. It costs 50 µA at tt, 27 °C (the bias cell takes 165 µA instead of 116 µA),
+about 60 µW of the converter's power. The master's PD switch XMsw1 is now 2 µm wide: at 1 µm the
+copy carried 28.9 µA instead of 30 µA, and at 3 µm the PD leakage rose by 2.5 nA at ff, 70 °C.
+At 2 µm the bias cell leaks 18.6 nA in PD at ff, 70 °C (16.8 nA before). Every line keeps its DC
+level within 1.1 mV at the nine points.
+
+The long resistors are now series segments in the schematic as drawn. Each pair of heads adds
+about 70 Ω, so each segment is 0.27 µm shorter than its share, and `signoff extract` accepts the
+lengths. In the first drawing the tail replica XMtc and the VBP load XMld8 were folded into
+narrower fingers, and the extracted VBN came out 22 to 29 mV high: narrow fingers carry less
+current per micron. Both are now single fingers of the OTA's own width, and the extracted levels
+match the schematic within 0.1 mV.
+
+## Ladder drawn
+
+layout/ladder.py draws the 32 segments in one resistor row, the two end segments (2.25 µm) at the
+ends outside a dummy unit each, with the 30 inner 2/2.8 µm units between the dummies. The PD
+switches stand in two MOSFET rows under it and the decoupling capacitors in two rows over it.
+LVS first found the 36.4 µm capacitors' top plates open, because the PCell's TopMetal1 starts well
+inside the MIM. The pad strip now overlaps it. DRC then found three TopMetal1 spacing errors
+(TM1.b) between the upper row's pad strips and the next column, cleared by moving the pads.
+
+The kickback test, with its nine comparators, has its own deck (benches/ladder_kick.sp), and
+gives the same trip points as before (26.5 mV against 31.3 mV at tt).
+
+## Stage-input dummy drawn
+
+layout/fa_dummy.py draws the dummy's switches in two mirrored rows under its capacitors, each
+side's eight 12.5 fF units as one 2 × 4 block with shared plates. With the always-off bottom-plate
+NMOS drawn as three 10 µm fingers the input capacitance was 261.1 fF at tt, 3 fF above the
+row's 258 fF. One 30 µm finger gave 269.8 fF in a block 88 µm tall, and two 15 µm fingers with
+the plate on both outer strips (the schematic's diffusion) give 265.9 fF at 73 µm. The schematic
+gives 274.5 fF, less than the 282 fF of design review row 20 by the 8 fF of input wiring that
+moved to the top level. The extraction is lower because the kit's schematic MOS model
+(pre_layout=1) adds gate fringe and overlap that the extracted devices drop. DRC first found two
+TopVia1 enclosure errors (TV1.d) on the top-plate tabs, which were lengthened.
