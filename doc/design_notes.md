@@ -605,3 +605,18 @@ gives 274.5 fF, less than the 282 fF of design review row 20 by the 8 fF of inpu
 moved to the top level. The extraction is lower because the kit's schematic MOS model
 (pre_layout=1) adds gate fringe and overlap that the extracted devices drop. DRC first found two
 TopVia1 enclosure errors (TV1.d) on the top-plate tabs, which were lengthened.
+
+## Converter with the five drawn blocks
+
+Run G (`bash .ci/run` on a clean clone of commit 4d57155) simulated the clock generator, bias,
+ladder and dummy from their extractions along with stages 1 and 2. Every row stayed met. The
+stage-1 residue error moved from 0.222 to 0.207 % at ff, 70 °C, the least phase margin from
+62.9° to 62.88°, and the power from 1.94 to 2.00 mW with the stronger bias. SNDR fell by 0.4 dB at
+tt (48.40 dB), 1.1 dB at ss (46.37 dB) and 0.5 dB at ff (47.93 dB), and the stretch row at 40 MS/s
+from 34.9 to 33.0 dB. The extracted clock generator moves every phase about 0.25 ns later and the
+DAC phases 0.35 to 0.55 ns later, which shortens the settling window, and a 13-in-64 record moves
+by up to 1.5 dB when its sample instants move by 0.1 ns. These causes were not separated.
+
+A fourth attempt at the sndr runs' CPU raised the transient's step ceiling from 1 ns (the TSTEP
+of `tran 1n`) to 5 ns. Run side by side at tt on the same commit, outside CI, it took 934 s of
+CPU against 928 s with the same figures (48.801 dB, 1.943 mW), so the ceiling stays at 1 ns.
