@@ -618,5 +618,5 @@ DAC phases 0.35 to 0.55 ns later, which shortens the settling window, and a 13-i
 by up to 1.5 dB when its sample instants move by 0.1 ns. These causes were not separated.
 
 A fourth attempt at the sndr runs' CPU raised the transient's step ceiling from 1 ns (the TSTEP
-of `tran 1n`) to 5 ns. Run side by side at tt on the same commit, outside CI, it took 934 s of
+of `tran 1n`) to 5 ns. Run side by side at tt on commit 2bff82c, outside CI, it took 934 s of
 CPU against 928 s with the same figures (48.801 dB, 1.943 mW), so the ceiling stays at 1 ns.
