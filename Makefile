@@ -97,7 +97,7 @@ sndr: all
 	cp build/signoff/cocado.sim.sndr/spec/sndr/tt/sndr_spectrum.png doc/plots/sndr_spectrum_tt.png
 
 # block benches at the crossed corners, outside CI
-CROSSED_BENCHES := ota_ac switch ladder offset clockgen cmfb_start residue pm
+CROSSED_BENCHES := ota_ac switch ladder ladder_kick offset clockgen cmfb_start residue pm
 
 crossed: all
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner ff_low,ff_wcs,ss_bcs --samples 3
