@@ -43,47 +43,6 @@ def slices(names, fold=1):
     return [(name, None, fold) for name in names]
 
 
-
-
-# devices narrower than a contact
-# Below 0.3 um the kit's PCell draws a dogbone: 0.3 um contact heads, the strips 0.44 um plus L
-# apart and the gate 0.37 um in, with its poly ending 0.105 um under the channel. rows.py assumes
-# the wide geometry, so these devices are drawn here, with the gate bar reaching up to the poly and
-# the strip vias on the heads, where the gate's Metal2 drop stays clear of theirs.
-
-NARROW = 0.3
-
-
-class ClockDrawing(Drawing):
-    def draw_row(self, row):
-        items = row["items"]
-        row["items"] = [entry for entry in items if entry[0] == "tap" or entry[0][2] >= NARROW]
-        super().draw_row(row)
-        row["items"] = items
-        for item, offset in items:
-            if item != "tap" and item[2] < NARROW:
-                self.draw_narrow(row, item, row["x0"] + offset)
-
-    def draw_narrow(self, row, item, x):
-        name, count, finger = item
-        device = self.devices[name]
-        if count != 1:
-            raise ValueError(name + ": a narrow device is drawn with one finger")
-        y = row["y"]
-        self.placed.add(name)
-        self.pcell(row["kind"], {"w": "%gu" % finger, "l": "%gu" % device["l"], "ng": 1}, x, y)
-        for net, centre in ((device["s"], x + 0.15), (device["d"], x + 0.59 + device["l"])):
-            self.box("Metal1", centre - 0.155, y - 0.005, centre + 0.155, y + 0.305)
-            self.rise(row, net, centre, y + 0.15)
-
-        middle = x + 0.37 + device["l"] / 2
-        half = max(device["l"] / 2, 0.18)
-        self.box("GatPoly", middle - half, y - 0.66, middle + half, y - 0.1)
-        self.cut("Cont", middle, y - 0.48, 0.16)
-        self.box("Metal1", middle - half, y - 0.62, middle + half, y - 0.34)
-        self.fall(row, device["g"], middle, y - 0.48)
-
-
 # mirrored rows
 # Each driver row holds phi1's devices left of the axis and phi2's right of it: first the devices
 # the two phases share in size (TWINS), mirrored about the axis, then outside them the devices that
@@ -141,11 +100,10 @@ def twin_error(drawing):
     return worst
 
 
-# resistors and capacitors
-# rows.py places only MOSFETs, so the RC delays have their own placement here. The resistors lie
-# flat in one line and the capacitors in a line above them. Every terminal ends on a Metal4 leg
-# that runs down to its track in the channel under the resistors, as the stage's capacitor array
-# does.
+# resistors
+# The delay resistors lie flat in one line, unlike rows.py's upright resistor rows, with the
+# capacitors in a line above them. Every terminal ends on a Metal4 leg that runs down to its
+# track in the channel under the resistors.
 
 def stack(drawing, net, x, y):
     """Metal1 pad up to the Metal4 leg"""
@@ -168,30 +126,6 @@ def resistor(drawing, device, x, y, a_left):
     for net, end in zip(nets, ends):
         stack(drawing, net, end, y + 0.45)
     return ends
-
-
-def capacitor(drawing, device, x, y, pad_right):
-    """cap_cmim with its Metal5 plate from x; the top plate goes out to a pad on one side and the
-    bottom plate drops from its margin on the other"""
-    side = device["w"]
-    drawing.pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side}, x + 0.6, y + 0.6)
-    drawing.placed.add(device["name"])
-    middle = y + 0.6 + side / 2
-    if pad_right:
-        pad, bottom = x + side + 2.0, x + 1.0
-        drawing.box("TopMetal1", x + side - 0.5, middle - 1.0, pad + 0.63, middle + 1.0)
-    else:
-        pad, bottom = x - 0.8, x + side + 0.2
-        drawing.box("TopMetal1", pad - 0.63, middle - 1.0, x + 1.7, middle + 1.0)
-
-    # Via4 sits in the Metal5 margin, as in the stage's array
-    drawing.cut("Via4", bottom, y + 0.3, 0.19)
-    drawing.leg(device["m"], bottom, y + 0.55)
-
-    drawing.box("Metal5", pad - 0.4, middle - 0.4, pad + 0.4, middle + 0.4)
-    drawing.cut("TopVia1", pad, middle, 0.42)
-    drawing.cut("Via4", pad, middle, 0.19)
-    drawing.leg(device["p"], pad, middle + 0.25)
 
 
 def draw_delays(drawing, axis, y):
@@ -219,9 +153,13 @@ def draw_delays(drawing, axis, y):
             if all(min(abs(x - leg) for leg in legs) > 1.0 for x in right_legs + left_legs):
                 break
             cursor += 0.25
-        capacitor(drawing, devices[right_name], cursor, cap_y, True)
+        middle = cap_y + 0.6 + side / 2
+        drawing.capacitor(right_name, cursor, cap_y, cursor + side + 2.0, middle)
+        drawing.bottom_leg(devices[right_name]["m"], cursor + 1.0, cap_y)
         if left_name:
-            capacitor(drawing, devices[left_name], 2 * axis - cursor - side - 1.2, cap_y, False)
+            left = 2 * axis - cursor - side - 1.2
+            drawing.capacitor(left_name, left, cap_y, left - 0.8, middle)
+            drawing.bottom_leg(devices[left_name]["m"], left + side + 0.2, cap_y)
         cursor += side + 1.2 + 4.0
     return cap_y + 0.6 + max(devices[name]["w"] for name in ("XCdd1", "XCdd2")) + 0.6
 
@@ -233,7 +171,7 @@ def main():
     devices = flatten(subckts, "clockgen")
     # CLK's tracks go next to the rows. Further out its wiring came to 5.8 fF against 3.6 fF, and
     # the clock input is the one gate that still switches in PD.
-    drawing = ClockDrawing("clockgen", devices, mirror, STATIC, {"CLK"})
+    drawing = Drawing("clockgen", devices, mirror, STATIC, {"CLK"})
 
     # PD gate, run latch, clock buffers and PD latches, NMOS
     drawing.row("nmos", ["tap"] + slices(["XMkbn", "XMibn", "XMlbn", "XMsf", "XMjbm", "XMjbn",
@@ -281,6 +219,7 @@ def main():
 
     # resistors and capacitors over the axis, with room for their channel
     delay_y = y + 1.4 + 12 * drawing.TRACK
+    drawing.legs_y = delay_y - 0.5
     top = draw_delays(drawing, width / 2, delay_y)
     if drawing.place_legs(delay_y - 0.5) < y:
         raise RuntimeError("the delays' channel runs into the top row")

@@ -19,8 +19,8 @@ def mirror(net):
 
 
 # capacitor array
-# This part is the script's own: rows.py places MOSFET rows only. Each side's eight units stand
-# in two columns of four, the P side left of the axis and the N side mirrored right of it. A
+# Unlike rows.py's capacitors, which stand alone, each side's eight units here stand in two
+# columns of four, the P side left of the axis and the N side mirrored right of it. A
 # side's bottom plates share one Metal5 sheet and its top plates one TopMetal1 sheet. There are
 # no dummy units: the dummy only has to match an mdac_fa input within 10 %, and the mirrored
 # sides see the same edges.

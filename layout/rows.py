@@ -19,6 +19,7 @@ TEXT = {"Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25), "TopMeta
 CONTACTED_PITCH = 0.38
 FIRST_STRIP = 0.15
 FIRST_GATE = 0.34
+NARROW = 0.3      # narrower fingers are drawn as the PCell's dogbone
 
 
 # schematic, flattened
@@ -268,6 +269,9 @@ class Drawing:
                 self.pcell("ptap1" if kind == "nmos" else "ntap1", {"w": "1u", "l": "1u"}, x, y)
                 self.rise(row, "VSS" if kind == "nmos" else "VDDA", x + 0.5, y + 0.5)
                 continue
+            if item[2] < NARROW:
+                self.draw_narrow(row, item, x)
+                continue
             name, count, finger = item
             device = self.devices[name]
             self.placed.add(name)
@@ -295,6 +299,29 @@ class Drawing:
             last = row["items"][-1][1] + row["x0"]
             self.box("NWell", row["x0"] - 0.6, y - 0.9, last + self.row_end(row) + 0.6,
                      y + row["height"] + 0.45)
+
+    def draw_narrow(self, row, item, x):
+        """Below 0.3 um of width the kit's PCell draws a dogbone: 0.3 um contact heads, the
+        strips 0.44 um plus L apart and the gate 0.37 um in, with its poly ending 0.105 um under
+        the channel. The gate bar reaches up to that poly, and the strip vias sit on the heads,
+        where the gate's Metal2 drop stays clear of theirs."""
+        name, count, finger = item
+        device = self.devices[name]
+        if count != 1:
+            raise ValueError(name + ": a narrow device is drawn with one finger")
+        y = row["y"]
+        self.placed.add(name)
+        self.pcell(row["kind"], {"w": "%gu" % finger, "l": "%gu" % device["l"], "ng": 1}, x, y)
+        for net, centre in ((device["s"], x + 0.15), (device["d"], x + 0.59 + device["l"])):
+            self.box("Metal1", centre - 0.155, y - 0.005, centre + 0.155, y + 0.305)
+            self.rise(row, net, centre, y + 0.15)
+
+        middle = x + 0.37 + device["l"] / 2
+        half = max(device["l"] / 2, 0.18)
+        self.box("GatPoly", middle - half, y - 0.66, middle + half, y - 0.1)
+        self.cut("Cont", middle, y - 0.48, 0.16)
+        self.box("Metal1", middle - half, y - 0.62, middle + half, y - 0.34)
+        self.fall(row, device["g"], middle, y - 0.48)
 
     def row_end(self, row):
         item = row["items"][-1][0]
