@@ -530,8 +530,8 @@ ends. The non-overlap and DAC resistors lie flat under their capacitors.
 
 1. The first drawing failed LVS with CLK, PD and two inner nets split, and DRC with Gat.e, Gat.b
    and M2.b errors. Below 0.3 µm of width the kit's PCell draws a dogbone, whose poly ends under
-   the channel and never reaches the row's gate bar. Such devices are now drawn apart, with the
-   gate bar reaching up to the poly.
+   the channel and never reaches the row's gate bar. layout/rows.py now draws such devices apart,
+   with the gate bar reaching up to the poly.
 2. Ties placed side by side in the PMOS rows broke the nBuLay spacing (NBL.b). They are now
    spread between devices.
 3. The ties that the row drawer adds put the mirrored drivers up to 4.4 µm off their mirror
