@@ -31,7 +31,9 @@ S2 and S6. Stages 3 to 6 and the flash are still schematic. The logic rows are I
 is `bash .ci/run` with an empty HOME on a clean clone of commit 4d57155 (2026-12-21, 8 cores,
 nothing else on the machine), which ran `signoff run` on all six configurations and ended
 SIGNOFF PASS for clockgen, bias, ladder, fa_dummy and mdac_ug and SIGNOFF OPEN for cocado, in
-1,744 s of wall time and 145.2 core-minutes of CPU. The figures of a row with several corners or
+1,744 s of wall time and 145.2 core-minutes of CPU. Run H, the same on a clean clone of commit
+c0789ea (the layout scripts tidied, every GDS and extraction unchanged), gave every figure below
+again, to the last digit, in 1,936 s and 161.2 core-minutes. The figures of a row with several corners or
 temperatures are listed in that order, and the margin is taken from the worst of them. Run F,
 the landing before, had only stage 1 drawn, and the design notes keep it and run E (schematic)
 where a figure is compared.
@@ -171,19 +173,20 @@ reaches the edge of triode at the end of the swing, which the gain at swing alre
 | VALID | high after the 32nd clock after PD falls |
 | Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run G |
 
-CPU of each run in run G. Every ngspice run is one thread, at most eight ran at once on the eight
-cores, and nothing else ran on the machine, so a run's wall time (its run folder's first and last
-files) stands for its CPU. For the sndr, sndr40 and wake runs the ngspice CPU time, sampled every
-5 s, agreed with it within 0.3 minutes.
+CPU of each run in runs G and H. Every ngspice run is one thread, at most eight ran at once on the
+eight cores, and nothing else of ours ran on the machine, so a run's wall time (its run folder's
+first and last files) stands for its CPU. For the sndr, sndr40 and wake runs of run G the
+ngspice CPU time, sampled every 5 s, agreed with it within 0.3 minutes. The same work took 11 %
+more CPU in run H than in run G, which shows how much the machine alone moves these figures.
 
 | Bench | Runs in CI | CPU a run | Ceiling of the plan |
 |---|---|---|---|
-| sndr (74.5 clocks) | 3 | 14.3 to 14.7 min | 12 min |
-| sndr40 | 1 | 14.8 min | 12 min |
+| sndr (74.5 clocks) | 3 | 14.3 to 15.4 min | 12 min |
+| sndr40 | 1 | 14.8 to 15.4 min | 12 min |
 | wake (55 clocks) | 3 | 8.5 to 9.1 min | 10 min |
-| residue (18 clocks), cocado.toml | 9 | 3.4 to 3.6 min | 4 min |
-| residue, mdac_ug.toml | 3 | 2.8 to 3.0 min | 4 min |
-| pm | 9 | 0.7 to 1.0 min | 2 min |
+| residue (18 clocks), cocado.toml | 9 | 2.8 to 4.8 min | 4 min |
+| residue, mdac_ug.toml | 3 | 2.8 to 4.2 min | 4 min |
+| pm | 9 | 0.7 to 1.1 min | 2 min |
 | pd (logic as kit cells) | 1 | 1.9 min | 8 min |
 | offset | 30 | 7 to 13 s | 20 s |
 | ota_ac, switch | 10, 1 | 2 to 4 s | |
@@ -194,7 +197,7 @@ files) stands for its CPU. For the sndr, sndr40 and wake runs the ngspice CPU ti
 | DRC, LVS and extraction of the five blocks | 5 configurations | 7 to 12 s of DRC and 1 to 3 s of LVS a configuration | |
 | planted fault booster_n_swapped_inputs (ota_ac at tt, 27 °C, row ota_gain_typical) | 1 | 6 s of wall time | 3 min |
 | planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 6 s of wall time | 3 min |
-| the whole CI pass (`times`) | | 145.2 core-minutes, 29.1 minutes of wall time | 200 core-minutes |
+| the whole CI pass (`times`) | | 145.2 core-minutes and 29.1 minutes of wall time (run G), 161.2 and 32.3 (run H) | 200 core-minutes |
 
 The sndr and sndr40 runs are over their ceiling of 12 minutes. Four attempts at their CPU are
 recorded in doc/design_notes.md (trtol = 15, trtol = 10 and the trapezoidal rule, each of which
@@ -204,7 +207,9 @@ used to run ota_ac at all nine points, where its operating point took minutes at
 (9.9 core-minutes in run F). It now fails the own row ota_gain_typical, which is ota_gain's
 typical point alone, so it reruns ota_ac once. The model, the logic's flow and their two faults,
 which the next work adds, were estimated at about 26 core-minutes, so the pass is expected near
-171 core-minutes, against an aim of 170 on a quiet machine and the gate of 200. `bash .ci/run`
+171 to 187 core-minutes, against an aim of 170 on a quiet machine and the gate of 200. In run H
+the slowest residue runs were over their 4-minute ceiling too, by up to 20 %, where run G had
+them all under it. `bash .ci/run`
 prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
 
 ## Running it

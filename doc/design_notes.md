@@ -616,6 +616,7 @@ tt (48.40 dB), 1.1 dB at ss (46.37 dB) and 0.5 dB at ff (47.93 dB), and the stre
 from 34.9 to 33.0 dB. The extracted clock generator moves every phase about 0.25 ns later and the
 DAC phases 0.35 to 0.55 ns later, which shortens the settling window, and a 13-in-64 record moves
 by up to 1.5 dB when its sample instants move by 0.1 ns. These causes were not separated.
+Run H, the same CI pass on commit c0789ea, gave the same figures to the last digit.
 
 A fourth attempt at the sndr runs' CPU raised the transient's step ceiling from 1 ns (the TSTEP
 of `tran 1n`) to 5 ns. Run side by side at tt on commit 2bff82c, outside CI, it took 934 s of
