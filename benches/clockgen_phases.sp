@@ -53,7 +53,7 @@ XLclkd clkd 0 cap_cmim w=5.7u l=5.7u
 
 .control
 save v(vdda) v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p2) v(p2b) v(p2e) v(p2eb) v(p2d) v(so) v(se)
-+ v(fs) i(vdd)
++ v(fs) v(clkd) i(vdd)
 * The 1 ns step cap leaves the edge times within 1 ps of a 50 ps cap.
 tran 1n 165n
 let half = v(vdda)[0]/2
@@ -78,6 +78,8 @@ meas tran p1eb_fall when v(p1eb)=$&half fall=1 td=140n
 meas tran p1_rise when v(p1)=$&half rise=1 td=140n
 meas tran p1b_fall when v(p1b)=$&half fall=1 td=140n
 meas tran p1d_rise when v(p1d)=$&half rise=1 td=140n
+meas tran clkd_fall when v(clkd)=$&half fall=1 td=110n
+meas tran clkd_rise when v(clkd)=$&half rise=1 td=140n
 
 * non-overlap: the last edge of one phase to the first edge of the next
 let end1 = max(p1_fall, p1b_rise)
@@ -118,6 +120,18 @@ let dac_delay_min_ns = 1e9*min(p1d_rise - p1_rise, p2d_rise - p2_rise)
 let strobe_to_dac_min_ns = 1e9*min(p1d_rise - se_rise, p2d_rise - so_rise)
 echo "dac_delay_min_ns = $&dac_delay_min_ns"
 echo "strobe_to_dac_min_ns = $&strobe_to_dac_min_ns"
+
+* decision edges against the logic's clock, for the input budgets of the logic's constraints
+let so_after_clkd_ns = 1e9*(so_rise - clkd_fall)
+let fs_after_clkd_ns = 1e9*(fs_rise - clkd_fall)
+let p2d_after_clkd_ns = 1e9*(p2d_rise - clkd_fall)
+let se_before_clkd_ns = 1e9*(clkd_rise - se_rise)
+let p1d_after_clkd_ns = 1e9*(p1d_rise - clkd_rise)
+echo "so_after_clkd_ns = $&so_after_clkd_ns"
+echo "fs_after_clkd_ns = $&fs_after_clkd_ns"
+echo "p2d_after_clkd_ns = $&p2d_after_clkd_ns"
+echo "se_before_clkd_ns = $&se_before_clkd_ns"
+echo "p1d_after_clkd_ns = $&p1d_after_clkd_ns"
 
 * supply over the measured period
 meas tran supply_avg avg i(vdd) from=105n to=155n

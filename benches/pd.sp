@@ -4,6 +4,7 @@
 
 .include cells/cocado_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the logic's routed netlist as kit cells, clock tree, port buffers and fill included (make netlist)
 .include $ROOT/build/cocado_logic_cells.spice
 
 * The direct Newton pass of the operating point can blow up to NaN, and gmin stepping then starts

@@ -1,7 +1,5 @@
 * sndr: Cocado, -1 dBFS coherent sine, 13 cycles in 64 samples, 20 MS/s
-.param period=50n
-.param fin={13/64/period}
-.param amplitude={0.25*10**(-1/20)}
+.include $ROOT/benches/sndr_stimulus.inc
 .csparam period={period}
 .csparam vdd_level={vdd}
 .csparam vddd_level={vddd}

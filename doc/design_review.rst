@@ -58,7 +58,8 @@ bias, ladder and dummy after stage 1 was drawn.
      - The flow fills with sg13g2_fill only, and pd simulates the logic as kit cells.
        Budgets are 0.8 µA analog, 1.0 µA logic and 0.2 µA clock input, since replaced by
        those of row 15.
-     - pd bench, row pd_current (synthesised netlist; the routed one once the flow exists)
+     - pd bench, row pd_current, on the routed logic with its fill (make netlist); the flow's
+       FILL_CELLS in flow/config.mk
    * - 6
      - CI took 55 to 60 minutes on 8 cores, with each long run within 8% of the default
        time-out.
@@ -139,8 +140,10 @@ bias, ladder and dummy after stage 1 was drawn.
      - serious
      - Boosters and replica are switched off by PD, the clock input is a 1.8 fF NAND, the
        logic has 43 flip-flops all in reset during PD, and the pd bench takes the current
-       from two settled windows.
-     - pd bench, row pd_current at ff, 70 °C
+       from two settled windows. The routed logic draws 1.04 µA of the total, over its
+       0.8 µA share, because the flow adds port buffers, a clock tree and one clock
+       inverter for each falling-edge flip-flop. The row keeps 0.48 µA of margin.
+     - pd bench, row pd_current at ff, 70 °C, routed logic
    * - 16
      - The drawn stage's own row could not be judged on its extraction. Its residue bench also
        holds the clock generator, bias, ladder and stage-input dummy, which were not drawn, so

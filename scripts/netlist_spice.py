@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised logic (Yosys JSON) as a SPICE subcircuit of the kit's standard cells."""
+"""Write the routed logic (Yosys JSON of the flow's netlist) as a SPICE subcircuit of the kit's standard cells."""
 
 import argparse
 import json
@@ -40,8 +40,14 @@ def port_nets(module):
     return nets
 
 
+def output_pins(netlist, kind):
+    """Output pins of a kit cell, from the Liberty view that Yosys read with the netlist."""
+    ports = netlist["modules"].get(kind, {}).get("ports", {})
+    return {pin for pin, port in ports.items() if port.get("direction") == "output"}
+
+
 def convert(netlist, cell_pins):
-    module = netlist["modules"].get(TOP)
+    module = netlist.get("modules", {}).get(TOP)
     if module is None:
         sys.exit(f"netlist_spice: module {TOP} not in the netlist")
     nets = port_nets(module)
@@ -67,6 +73,9 @@ def convert(netlist, cell_pins):
                 nodes.append(SUPPLIES[pin])
             elif pin in cell["connections"]:
                 nodes.append(net(cell["connections"][pin][0]))
+            elif pin in output_pins(netlist, kind):
+                # The clock tree builder leaves dummy loads with their outputs open.
+                nodes.append(f"open{index}_{pin}")
             else:
                 sys.exit(f"netlist_spice: {kind} pin {pin} unconnected")
         lines.append(f"X{index} {' '.join(nodes)} {kind}")
@@ -76,16 +85,19 @@ def convert(netlist, cell_pins):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="Yosys JSON netlist")
+    parser.add_argument("netlist", help="Yosys JSON of the routed netlist")
     parser.add_argument("cells", help="the kit's standard-cell SPICE file")
     parser.add_argument("output")
     args = parser.parse_args()
 
-    with open(args.netlist) as stream:
-        netlist = json.load(stream)
+    try:
+        with open(args.netlist) as stream:
+            netlist = json.load(stream)
+    except (OSError, ValueError) as error:
+        sys.exit(f"netlist_spice: {args.netlist}: {error}")
     lines = convert(netlist, read_cell_pins(args.cells))
     with open(args.output, "w") as stream:
-        stream.write("* cocado_logic as sg13g2 standard cells, written from the Yosys netlist\n")
+        stream.write("* cocado_logic as sg13g2 standard cells, fill included, from the routed netlist\n")
         stream.write("\n".join(lines) + "\n")
 
 

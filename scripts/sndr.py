@@ -20,7 +20,7 @@ RECORD = 64
 SIGNAL_BIN = 13
 
 
-def record_codes(table):
+def clock_falls(table):
     clk = table["clk"]
     level = midlevel(clk)
     rises = crossings(table["time"], clk, level, rising=True)
@@ -30,11 +30,15 @@ def record_codes(table):
     # The bench clock starts low, so a fall before the first rise is the CLK node settling from
     # its initial condition, not a clock edge.
     falls = crossings(table["time"], clk, level, rising=False)
-    falls = falls[falls > rises[0]]
+    return falls[falls > rises[0]]
+
+
+def record_codes(table):
+    falls = clock_falls(table)
     first = SKIPPED_SAMPLES + LATENCY_FALLS
     if len(falls) < first + RECORD:
         raise TableError(f"the run holds {len(falls)} CLK falls, the record needs {first + RECORD}")
-    return read_code(table, falls[first:first + RECORD], level)
+    return read_code(table, falls[first:first + RECORD], midlevel(table["clk"]))
 
 
 def bin_powers(codes):

@@ -1,0 +1,5 @@
+# Global routing layers
+# A layer adjustment of 0.3, against the platform's 0.05, spreads the global routes and leaves the
+# detailed router room around the pins.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

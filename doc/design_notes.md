@@ -621,3 +621,35 @@ Run H, the same CI pass on commit c0789ea, gave the same figures to the last dig
 A fourth attempt at the sndr runs' CPU raised the transient's step ceiling from 1 ns (the TSTEP
 of `tran 1n`) to 5 ns. Run side by side at tt on commit 2bff82c, outside CI, it took 934 s of
 CPU against 928 s with the same figures (48.801 dB, 1.943 mW), so the ceiling stays at 1 ns.
+
+## Logic through the stock flow
+
+flow/config.mk takes rtl/cocado_logic.sv through the kit's stock OpenROAD flow (`make flow`,
+products in build/flow) at the slow and fast Liberty corners, and `make flow-bench` times the
+routed logic again in OpenSTA, one corner a session, with a 5 % derate. Four things went wrong
+on the way.
+
+- `set_timing_derate -early 0.95 -late 1.05` stopped with STA-0110, which allows only one of
+  -early and -late a call. The timing script now makes two calls.
+- The flow's 6_final.v leaves out physical-only cells, so the pd bench would have lost the fill.
+  flow/netlist.tcl writes the netlist from 6_final.odb instead (454 fill cells).
+- scripts/netlist_spice.py stopped on the seven dummy loads that the clock-tree builder leaves
+  with open outputs. An open output now gets a node of its own, and an open input still fails.
+- Detailed routing spent 29 of its 42 s on three markers. A CORE_UTILIZATION of 35 % (56 s in
+  routing) and a PLACE_DENSITY of 0.5 (54 s) made it worse. One free site each side of every
+  cell in detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) let it finish in three
+  iterations, and the flow went from 98 s of wall time and 140 s of CPU to 67 s and 78 s on two
+  cores.
+
+A first 2 ns bound on PD's path to the synchroniser gave a setup figure of 1.61 ns that said
+nothing about the data paths. The bound is now 5 ns (the path itself takes about 0.2 ns), and it
+still sets the worst setup slack (4.61 ns at the slow corner), while the data paths have
+15.62 ns.
+
+The routed logic has 186 cells against the synthesised 126: 25 port buffers, nine clock
+buffers, 20 clock inverters (one for each falling-edge flip-flop, where our own synthesis shares
+one), seven dummy loads and three reset buffers. The power-down current at ff, 70 °C rose from
+1.28 to 1.52 µA (`signoff sim signoff/cocado.toml pd --corner ff`), of which the logic draws
+1.04 µA against the 0.8 µA that design review row 15 budgets for it. The row (2 µA) is met with
+0.48 µA to spare. Leaving the ports unbuffered would save about 0.06 µA by the Liberty's leakage
+figures, but the port buffers give every comparator latch one known load, so they stay.

@@ -1,0 +1,238 @@
+# Cocado datasheet
+
+Cocado is an 8-bit, 20 MS/s pipeline ADC hard macro on IHP SG13G2, built from sg13_lv devices
+only. It digitises one receive channel of a wearable ultrasound patch, runs from 1.08 to 1.32 V
+over 0 to 70 °C, and sleeps under PD between bursts. After PD falls it gives good codes, with
+VALID high, within 40 clocks.
+
+The input is sampled by two unity-gain 1.5-bit stages (S1 and S2). In these stages C1 and C2
+sample the input while C3 is discharged, and during amplification C2 and C3 sit in feedback
+while C1 goes to the reference, which gives a residue of Vin − D·Vref/2 with half the swing of
+a flip-around stage. S2 switches half of C1, so its reference step is Vref/4. Four
+flip-around 1.5-bit stages (S3 to S6, gain 2, reference Vref/4) and a 2-bit flash follow, and
+the logic aligns the decisions and adds them with redundancy:
+
+    code = 126 + 64·D1 + 32·D2 + 16·D3 + 8·D4 + 4·D5 + 2·D6 + F
+
+Each D is −1, 0 or +1, and F counts the flash comparators that are high (0 to 3).
+
+## Block diagram
+
+```
+ INP/INN ─► S1 mdac_ug ─► S2 mdac_ug ─► S3 mdac_fa ─► S4 ─► S5 ─► S6 mdac_fa ─► flash (3 comparators)
+              │ DH1 DL1      │ DH2 DL2      │ DH3 DL3     │     │      │              │ F0 F1 F2
+              └──────────────┴──────────────┴─────────────┴─────┴──────┴──────────────┴──► logic ─► D[7:0], VALID
+ REFP/REFN ─► ladder (taps, VCM)      IBIAS, PD ─► bias (VCMI, bias lines)      CLK, PD ─► clockgen ─► phases, strobes, CLKD
+```
+
+The clock generator makes two non-overlapping phases from CLK (φ1 while CLK is high), with
+early, DAC and strobe copies of each, and CLKD for the logic. The bias network mirrors IBIAS into
+every stage and makes the OTA input common mode VCMI from a replica. The ladder divides
+REFP − REFN into the comparator thresholds and VCM. PD stops the clock generator while CLK is
+low, switches off the bias and the ladder, and resets the logic.
+
+## Pins
+
+| Pin | Direction | Level | Source or load in the benches |
+|---|---|---|---|
+| INP, INN | analog in | 0.6 V ± 0.25 V each side | 100 Ω a side |
+| REFP | analog in | 0.85 V, draws 40.1 µA at tt | 10 Ω |
+| REFN | analog in | 0.35 V, returns 46.2 µA at tt | 10 Ω |
+| IBIAS | current in | 10 µA into the pin, which sits at 0.46 V at tt | 10 µA source with 10 MΩ in parallel |
+| CLK | digital in | 0 to VDDA, 20 MHz, 50 % duty | 50 Ω, 200 ps edges |
+| PD | digital in | 0 to VDDA, high for power-down | 50 Ω, 200 ps edges |
+| D0 to D7 | digital out | 0 to VDDD, D7 is the MSB | no load |
+| VALID | digital out | 0 to VDDD | no load |
+| VDDA | supply | 1.08 to 1.32 V | ideal source |
+| VDDD | supply | same level as VDDA | ideal source |
+| VSS | ground | 0 V | |
+
+The reference currents and the IBIAS level are averages from the power_split run described
+under Power by block. D and VALID are driven by the logic's kit cells at the VDDD level.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDDA = VDDD | 1.08 to 1.32 V |
+| Temperature | 0 to 70 °C |
+| Reference | REFP 0.85 V, REFN 0.35 V, so Vref = 0.5 V |
+| Input | 0.6 V common mode, full scale ±0.5 V differential (1.0 Vpp), 1 LSB = 3.906 mV |
+| Clock | 20 MHz, 50 % duty |
+| IBIAS | 10 µA |
+| Corners verified | tt (1.2 V, 27 °C), ss (1.08 V, 0 °C, worst-case passives) and ff (1.32 V, 70 °C, best-case passives). The short benches also run at 0, 27 and 70 °C at each corner. |
+
+An ideal converter gives code = floor((Vin/Vref + 1)·128), limited to 0 to 255. For example, a
+differential input of +0.18 V gives code 174.
+
+## Timing and latency
+
+S1 samples just after the falling edge of CLK, when its early phase opens the summing-node
+switches. The code of that sample is registered on the fourth rising CLKD edge that follows,
+3.5 clock periods after the sample, and D changes just after that edge. We therefore read D on
+the falling CLK edge, as every bench does. The code read at CLK fall n + 4 belongs to the sample
+taken at CLK fall n. CLKD is CLK gated by PD inside the clock generator and is not brought out.
+
+## Results
+
+Every figure below comes from ngspice on transistors unless the From column says otherwise.
+The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
+S6 dummy), so its figures are extracted throughout.
+Run G is `bash .ci/run` on a clean clone of commit 4d57155, which runs `signoff run` on every
+configuration, and run H, the same on commit c0789ea, gave every figure again to the last digit.
+In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
+S2, clock generator, bias, ladder, S6 dummy) are simulated from their extraction and S3 to S6
+and the flash from their schematics. Figures at several corners or temperatures are listed in
+that order.
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %, ss 0.128 / 0.136 / 0.162 %, ff 0.151 / 0.167 / 0.207 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | G |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 62.88° | ss, 0 °C (all nine points run) | mixed | G |
+| sndr_tt | ≥ 45 dB | 48.40 dB | tt | mixed | G |
+| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | tt / ss / ff | mixed | G |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | G |
+| pd_current | ≤ 2 µA | 1.28 µA | ff, 70 °C | mixed | G |
+| power | ≤ 5 mW | 2.00 mW | tt | mixed | G |
+| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | G |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | G |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | G |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | to come from the flow bench | slow and fast Liberty | OpenROAD | |
+| model_sndr, agreement with sndr_tt | within 1.5 dB | to come from the model bench | tt | model | |
+| model_enob (stretch) | ≥ 7.3 bits | to come from the model bench | tt | model | |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB, not met | tt | mixed | G |
+
+The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
+logic runs in ngspice's d_cosim there and draws nothing from VDDD, so that row holds no logic
+power. The transistor figure for the logic is in the next section.
+
+The drawn blocks have rows of their own, each run on the block's own bench in its own
+configuration.
+
+| Row | Limit | Figure (tt / ss / ff, worst temperature) | From | Run |
+|---|---|---|---|---|
+| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | G |
+| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | G |
+| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | G |
+| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | G |
+| bias ready after PD falls | ≤ 400 ns | 270 / 290 / 255 ns | extracted | G |
+| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | G |
+| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | G |
+| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | G |
+| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 78.0 dB (ss, 70 °C) | schematic | G |
+
+## Power by block
+
+Each block group was given its own supply in benches/power_split.sp, which holds the whole
+converter at tt with the sndr bench's sources and presets and the logic as kit cells, so that
+the logic's power is a transistor figure too. The figures are averages over clocks 4 to 12 of
+`signoff sim signoff/cocado.toml power_split --corner tt` on commit c0789ea, with the logic's
+synthesised netlist of 126 cells, and the two halves of that window agree within 0.32 %.
+
+| Block group | Supply | Power (µW) | Share |
+|---|---|---|---|
+| S1 (mdac_ug) | VDDA | 337.8 | 16.5 % |
+| S2 (mdac_ug) | VDDA | 342.4 | 16.7 % |
+| S3 to S6 (mdac_fa, 204.7 µW each) | VDDA | 818.7 | 40.0 % |
+| Clock generator | VDDA | 276.1 | 13.5 % |
+| Bias | VDDA | 199.8 | 9.8 % |
+| Ladder and reference | VDDA, REFP, REFN | 17.9 | 0.9 % |
+| Flash comparators and S6 dummy | VDDA | 17.3 | 0.8 % |
+| Logic (kit cells) | VDDD | 35.9 | 1.8 % |
+| Total | | 2,045.8 | |
+
+The ladder's own VDDA draw (its PD switch drivers) is under 1 nW, so its line is the power
+delivered by the reference pins. The analog part alone comes to 2,009.9 µW, which agrees within
+0.5 % with the power row's 2.00 mW. The logic adds 35.9 µW. Most of that is the clocking of
+its 43 flip-flops, for which the kit's typical Liberty gives about 0.03 pJ a flip-flop a clock.
+The 10 µA into IBIAS (about 4.6 µW) is bench power and is counted in neither figure.
+
+Logic power on the routed netlist: to come from a power_split run once the flow's netlist is in.
+
+## Wake-up
+
+The converter is woken by PD as follows.
+
+1. PD must be held high, with CLK running, for at least two CLK periods after the supplies are
+   up, so that the logic's wake counter starts from reset and the clock generator parks. Without
+   this VALID can rise before the analog part has settled.
+2. PD falls. It may fall at any point of CLK, because the clock generator restarts only while
+   CLK is low, so no phase is cut short.
+3. The bias lines settle within 1 % of their levels in less than 400 ns (227 to 290 ns over the
+   nine corner and temperature points, bias row, run G).
+4. VALID rises after the 32nd rising CLK edge that follows PD falling.
+5. Every code from VALID on is within 2 LSB of the settled code, at every corner (wakeup row,
+   32 clocks at tt, ss and ff, run G).
+
+The wake bench starts from the worst case the specification names: every CMFB capacitor and
+control node discharged and a DC input of +0.18 V differential. At tt the codes are already
+within 2 LSB of 174 from clock 7, so VALID sets the figure. The plot comes from
+`signoff sim signoff/cocado.toml wake --corner tt` on commit c0789ea, followed by
+`python3 scripts/plot_wake.py`.
+
+![Wake-up at tt](plots/wake_tt.png)
+
+In power-down the converter draws 1.28 µA from both supplies at ff, 70 °C with CLK running (pd
+row, run G). D and VALID are held low.
+
+## Area
+
+The five drawn blocks are placed from the kit's PCells by scripts in layout/, pass DRC and LVS
+in their own configurations, and their areas are signoff's CELL.area_um2 in run G.
+
+| Block | Instances | Area each (µm²) | Width × height (µm) |
+|---|---|---|---|
+| mdac_ug (S1, S2) | 2 | 33,910 | 140.9 × 240.6 |
+| clockgen | 1 | 21,189 | 112.5 × 188.3 |
+| bias | 1 | 14,436 | 104.9 × 137.6 |
+| ladder | 1 | 16,086 | 127.3 × 126.3 |
+| fa_dummy | 1 | 1,730 | 23.8 × 72.8 |
+
+The whole macro is not drawn yet, so its area is an estimate of about 0.25 mm², made as
+follows.
+
+| Part | Area (µm²) | Method |
+|---|---|---|
+| Drawn blocks, as instantiated | 121,261 | the table above, mdac_ug twice |
+| S3 to S6 | 73,900 | 18,470 each, scaled from mdac_ug |
+| Flash | 6,800 | scaled from mdac_ug |
+| Logic | 3,028 | synthesised cell area on sg13g2_stdcell |
+| Top-level routing | 41,000 | 20 % of the blocks |
+| Total | 245,900 | estimate |
+
+In mdac_ug the capacitor band on top takes 5,804 µm² and the MOSFET rows with their channels
+take 28,106 µm². We scaled the rows by gate-pitch content, the sum over every device of its
+fingers times (L + 0.6 µm), which is 378.1 µm in mdac_ug, 200.8 µm in mdac_fa and 30.4 µm in a
+comparator. The capacitor band was scaled by MIM area (861.8 µm² in mdac_ug, 525.7 µm² in
+mdac_fa). The same row scaling gives 14,500 µm² for the drawn clock generator (21,189 µm²) and
+12,900 µm² for the drawn bias (14,436 µm²), so it reads 10 to 30 % low on those blocks. The
+routing allowance holds about 35 phase, bias and tap trunks of 600 µm along the stages at a 2 µm
+pitch.
+
+Routed logic area: to come from the flow bench.
+
+![The five drawn blocks at one scale](plots/drawn_blocks.png)
+
+`make layout-plot` writes this picture.
+
+## Curves
+
+The transistor spectrum of the sndr_tt record is below (`make sndr`). This copy is an older
+one, made on the schematic before any block was drawn (run E of the design notes). Run G gave
+48.40 dB on the drawn blocks.
+
+![Spectrum of the 64-code record at tt](plots/sndr_spectrum_tt.png)
+
+Model spectrum (plots/model_spectrum.png): to come from the model bench.
+
+Model DNL and INL (plots/model_dnl_inl.png): to come from the model bench.
+
+Stage-1 residue transfer (plots/stage1_residue.png): to come from the model bench.
+
+## Estimates
+
+ngspice's devices make no noise in a transient run, so every transistor SNDR above is
+noiseless. The model adds noise from .noise runs of the blocks for its ENOB and long spectra,
+and that noise is an estimate. The area of S3 to S6, the flash, the routed logic and the
+top-level routing is an estimate too, as described under Area. The whole-converter runs use
+reltol = 1e-3, which puts about 0.01 dB of solver error on SNDR.
