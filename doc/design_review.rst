@@ -50,7 +50,8 @@ bias, ladder and dummy after stage 1 was drawn.
      - serious
      - The model takes its sampling instant, input network and stage transfers from block
        runs at the corner and rebuilds the same record from the same stimulus.
-     - model bench and goal model_agreement_db, not built yet (signoff/pending)
+     - model bench (row model_sndr and goal model_agreement_db at tt, its sampling instant
+       printed as sample_delay_ns)
    * - 5
      - Power-down leakage missed the flow's decap fill and the flip-flops, 0.6 to 2.5 µA for
        the logic alone at ff, 70 °C.
@@ -79,7 +80,8 @@ bias, ladder and dummy after stage 1 was drawn.
      - The noise budget counted only kT/C (0.46 mV). OTA noise adds about 0.17 mV.
      - minor
      - Budget of 0.65 mV, noiseless aim of 47 dB at tt.
-     - model's noise estimate from .noise, not built yet (signoff/pending)
+     - model bench, noise_estimate_uv (kT/C and .noise of each stage kind in amplification,
+       an estimate), used in model_enob, model_dnl and model_inl
    * - 9
      - At ss, 0 °C, 1.08 V a minimum-length transmission gate at 0.6 V has both devices near
        threshold.
@@ -104,7 +106,7 @@ bias, ladder and dummy after stage 1 was drawn.
        The datasheet's wake-up sequence requires PD high for a minimum time after the
        supplies are up; there is no power-on reset.
      - logic bench (make logic-bench), which starts the wake counter from each of its 32 states
-       and requires VALID within 37 clocks; datasheet, not written yet (signoff/pending)
+       and requires VALID within 37 clocks; the datasheet's wake-up sequence
    * - 12
      - The NMOS half of the OTA's stack did not fit at tt and ff. With VCMI on a fixed ladder
        tap the tail node rose as V_GS fell (0.21 V at tt, about 0.26 V at ff, 70 °C), which

@@ -92,14 +92,18 @@ that order.
 | sndr_tt | ≥ 45 dB | 48.40 dB | tt | mixed | G |
 | sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | tt / ss / ff | mixed | G |
 | wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | G |
-| pd_current | ≤ 2 µA | 1.28 µA | ff, 70 °C | mixed | G |
+| pd_current | ≤ 2 µA | 1.52 µA (routed logic) | ff, 70 °C | mixed | I |
 | power | ≤ 5 mW | 2.00 mW | tt | mixed | G |
 | comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | G |
 | comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | G |
 | logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | G |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | to come from the flow bench | slow and fast Liberty | OpenROAD | |
-| model_sndr, agreement with sndr_tt | within 1.5 dB | to come from the model bench | tt | model | |
-| model_enob (stretch) | ≥ 7.3 bits | to come from the model bench | tt | model | |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | I |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | I |
+| flow_violations | 0 | 0 | | routed logic (OpenROAD) | I |
+| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.63 dB, 1.23 dB from sndr_tt | tt | model | I |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | I |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.22 LSB | tt | model, noise estimated | I |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | I |
 | sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB, not met | tt | mixed | G |
 
 The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
@@ -121,33 +125,67 @@ configuration.
 | input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | G |
 | OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 78.0 dB (ss, 70 °C) | schematic | G |
 
+## Behavioural model
+
+The model (model/, `make model`) rebuilds the converter from block runs that its own bench
+makes at the corner: a 14-clock transient of the whole analog core with DC levels and two
+ramps at the input, a ladder deck with every comparator on its tap, and .noise runs of a
+unity-gain and a flip-around stage held in amplification. From these it takes each stage's
+gain, reference step, offset and settling time constant, the comparator thresholds and the
+sampling instant, which falls 0.875 ns after the middle of the CLK fall, input network
+included. It then converts the sndr_tt record's 64 samples from the same stimulus file
+(benches/sndr_stimulus.inc), without noise or random mismatch, and gives 49.63 dB against the
+transistors' 48.40 dB. A shift of 25 ps in the sampling instant moves this record between
+about 48.4 and 50.6 dB, so the agreement depends on that measured instant.
+
+For ENOB, DNL and INL it adds one fixed draw of capacitor mismatch (the kit's cap_cmim
+matching, unit by unit) and comparator offset (the input pairs' threshold matching), and
+Gaussian noise. The noise is an estimate: kT/C of each stage's sampling capacitors plus the
+output noise of each stage kind from .noise in its amplification state, 569 µV rms referred to
+the input at tt (the plan's budget was 0.65 mV). ngspice has no periodic noise analysis, so a
+clocked circuit's noise can only be estimated this way.
+
+| Figure (model, tt, run I) | Value | Record |
+|---|---|---|
+| SNDR, sndr_tt record, no noise | 49.63 dB | 64 samples, 13 cycles |
+| SNDR at 9.84 MHz, with the noise estimate | 47.66 dB | 16,384 samples, bin 8,061, −1 dBFS |
+| ENOB = (SINAD − 1.76)/6.02 | 7.63 bits | same |
+| largest DNL, end-point line | 0.22 LSB | sine histogram of 131,072 samples at 1.05 of full scale |
+| largest INL, end-point line | 0.30 LSB | same |
+| stage 1 gain, reference step | 0.9997, 249.8 mV | core run |
+| stage 2 gain, reference step | 0.9988, 124.7 mV | core run |
+| stages 3 to 6 gain | 1.981 to 2.000 | core run |
+| settling time constant, stages 1 to 6 | 1.7 to 3.0 ns | core run |
+
+ENOB is taken with no correction to full scale, so an ideal 8-bit quantiser gives about 7.8
+bits on this record.
+
 ## Power by block
 
-Each block group was given its own supply in benches/power_split.sp, which holds the whole
-converter at tt with the sndr bench's sources and presets and the logic as kit cells, so that
-the logic's power is a transistor figure too. The figures are averages over clocks 4 to 12 of
-`signoff sim signoff/cocado.toml power_split --corner tt` on commit c0789ea, with the logic's
-synthesised netlist of 126 cells, and the two halves of that window agree within 0.32 %.
+Each block group has its own supply in benches/power_split.sp, which holds the whole converter
+at tt with the sndr bench's sources and presets and the routed logic as kit cells, so that the
+logic's power is a transistor figure too. The figures are averages over clocks 4 to 12 of
+`signoff sim signoff/cocado.toml power_split --corner tt` on commit 84558d4, and the two halves
+of that window agree within 0.3 %.
 
 | Block group | Supply | Power (µW) | Share |
 |---|---|---|---|
-| S1 (mdac_ug) | VDDA | 337.8 | 16.5 % |
-| S2 (mdac_ug) | VDDA | 342.4 | 16.7 % |
-| S3 to S6 (mdac_fa, 204.7 µW each) | VDDA | 818.7 | 40.0 % |
-| Clock generator | VDDA | 276.1 | 13.5 % |
-| Bias | VDDA | 199.8 | 9.8 % |
+| S1 (mdac_ug) | VDDA | 337.7 | 16.4 % |
+| S2 (mdac_ug) | VDDA | 342.3 | 16.6 % |
+| S3 to S6 (mdac_fa, 204.6 µW each) | VDDA | 818.3 | 39.8 % |
+| Clock generator | VDDA | 273.1 | 13.3 % |
+| Bias | VDDA | 199.8 | 9.7 % |
 | Ladder and reference | VDDA, REFP, REFN | 17.9 | 0.9 % |
-| Flash comparators and S6 dummy | VDDA | 17.3 | 0.8 % |
-| Logic (kit cells) | VDDD | 35.9 | 1.8 % |
-| Total | | 2,045.8 | |
+| Flash comparators and S6 dummy | VDDA | 17.2 | 0.8 % |
+| Logic (routed, kit cells) | VDDD | 50.2 | 2.4 % |
+| Total | | 2,056.5 | |
 
 The ladder's own VDDA draw (its PD switch drivers) is under 1 nW, so its line is the power
-delivered by the reference pins. The analog part alone comes to 2,009.9 µW, which agrees within
-0.5 % with the power row's 2.00 mW. The logic adds 35.9 µW. Most of that is the clocking of
-its 43 flip-flops, for which the kit's typical Liberty gives about 0.03 pJ a flip-flop a clock.
-The 10 µA into IBIAS (about 4.6 µW) is bench power and is counted in neither figure.
-
-Logic power on the routed netlist: to come from a power_split run once the flow's netlist is in.
+delivered by the reference pins. The analog part alone comes to 2,006.2 µW, which agrees within
+0.5 % with the power row's 2.00 mW. The logic adds 50.2 µW, most of it in the clock tree and
+the 43 flip-flops. The synthesised netlist without the flow's clock tree and port buffers drew
+35.9 µW in the same bench (commit c0789ea). The 10 µA into IBIAS (about 4.6 µW) is bench power
+and is counted in neither figure.
 
 ## Wake-up
 
@@ -188,7 +226,7 @@ in their own configurations, and their areas are signoff's CELL.area_um2 in run 
 | ladder | 1 | 16,086 | 127.3 × 126.3 |
 | fa_dummy | 1 | 1,730 | 23.8 × 72.8 |
 
-The whole macro is not drawn yet, so its area is an estimate of about 0.25 mm², made as
+The whole macro is not drawn yet, so its area is an estimate of about 0.26 mm², made as
 follows.
 
 | Part | Area (µm²) | Method |
@@ -196,9 +234,9 @@ follows.
 | Drawn blocks, as instantiated | 121,261 | the table above, mdac_ug twice |
 | S3 to S6 | 73,900 | 18,470 each, scaled from mdac_ug |
 | Flash | 6,800 | scaled from mdac_ug |
-| Logic | 3,028 | synthesised cell area on sg13g2_stdcell |
-| Top-level routing | 41,000 | 20 % of the blocks |
-| Total | 245,900 | estimate |
+| Logic | 14,956 | the routed block of the stock flow (122.3 µm square, 186 cells of 3,522 µm² and 454 fill cells), run I |
+| Top-level routing | 43,400 | 20 % of the blocks |
+| Total | 260,300 | estimate |
 
 In mdac_ug the capacitor band on top takes 5,804 µm² and the MOSFET rows with their channels
 take 28,106 µm². We scaled the rows by gate-pitch content, the sum over every device of its
@@ -207,9 +245,8 @@ comparator. The capacitor band was scaled by MIM area (861.8 µm² in mdac_ug, 5
 mdac_fa). The same row scaling gives 14,500 µm² for the drawn clock generator (21,189 µm²) and
 12,900 µm² for the drawn bias (14,436 µm²), so it reads 10 to 30 % low on those blocks. The
 routing allowance holds about 35 phase, bias and tap trunks of 600 µm along the stages at a 2 µm
-pitch.
-
-Routed logic area: to come from the flow bench.
+pitch. Only the logic's figure is a layout, and the scaling may read S3 to S6 and the flash 10
+to 30 % low.
 
 ![The five drawn blocks at one scale](plots/drawn_blocks.png)
 
@@ -217,17 +254,22 @@ Routed logic area: to come from the flow bench.
 
 ## Curves
 
-The transistor spectrum of the sndr_tt record is below (`make sndr`). This copy is an older
-one, made on the schematic before any block was drawn (run E of the design notes). Run G gave
-48.40 dB on the drawn blocks.
+The transistor spectrum of the sndr_tt record (48.40 dB SNDR, 57.28 dB SFDR) is below, from
+`make sndr` on a clean clone of commit 84558d4.
 
 ![Spectrum of the 64-code record at tt](plots/sndr_spectrum_tt.png)
 
-Model spectrum (plots/model_spectrum.png): to come from the model bench.
+The model's long spectrum at 9.84 MHz, with the noise estimate and one mismatch draw, and its
+DNL and INL from the sine histogram (`make model`):
 
-Model DNL and INL (plots/model_dnl_inl.png): to come from the model bench.
+![Model spectrum at 9.84 MHz](plots/model_spectrum.png)
 
-Stage-1 residue transfer (plots/stage1_residue.png): to come from the model bench.
+![Model DNL and INL](plots/model_dnl_inl.png)
+
+The stage-1 residue transfer, the extracted stage's residue at the end of amplification for the
+DC levels of the model's core run, against the model's line:
+
+![Stage-1 residue transfer at tt](plots/stage1_residue.png)
 
 ## Estimates
 

@@ -653,3 +653,53 @@ one), seven dummy loads and three reset buffers. The power-down current at ff, 7
 1.04 µA against the 0.8 µA that design review row 15 budgets for it. The row (2 µA) is met with
 0.48 µA to spare. Leaving the ports unbuffered would save about 0.06 µA by the Liberty's leakage
 figures, but the port buffers give every comparator latch one known load, so they stay.
+
+## Behavioural model
+
+The model bench (model/bench.py) takes its parameters from its own runs at the corner: a
+14-clock transient of cocado_core with five DC levels and two ramps through S1's sampling edge,
+a ladder deck with every comparator on its own tap and strobe, and .noise runs of a unity-gain
+and a flip-around stage held in amplification. Five things went wrong on the way.
+
+- KLU refuses .noise, and the pm bench's circuit under the default solver ran for over 11
+  minutes before it was stopped. The noise decks (model/noise_ug.sp, model/noise_fa.sp) hold one
+  stage each, with the pm bench's holds and an operating-point check, and take 1 to 3 s.
+- The threshold deck took 286 s at reltol = 1e-4 with 66 strobes. At 1e-3 with 27 strobes over
+  ±16 mV it takes 30 to 42 s and resolves 1.3 mV. The sweep was ±12 mV at first, and S2's
+  comparators tripped 8 mV outside their nominal thresholds, beyond it.
+- The first fit of the settling time constant took in the rising part of the window and read
+  4.3 ns for S1, which the correction for the previous sample's memory turned into a false S1
+  gain of 1.0065 (0.58 mV misfit). The fit now starts after the peak error, above a 2 mV floor,
+  and skips steps under 20 mV. S1 then reads 0.9997 with a misfit of 0.06 mV.
+- The core run ended before the edge at which the flash of the last sample is read. The flash
+  is now read 10 ns after the fall of P1E.
+- The core run took 175 s of CPU with `tran 0.5n` and takes 142 s with `tran 1n`, with the same
+  sampling delay (0.8752 and 0.8742 ns).
+
+The model agrees with the transistors within 1.23 dB on the sndr_tt record (49.63 dB against
+48.40 dB), inside the 1.5 dB goal but not by much. With the 0.5 ns core run the model gave
+49.90 dB (1.50 dB), and moving the sampling delay by ±25 ps moves the record between about 48.4
+and 50.6 dB. Of the 64 codes, 56 match the transistors' and 8 differ by one, seven of them in
+the direction of the signal's slope. A core run with the sndr sine reproduced the sndr bench's
+codes exactly for the record's first nine samples, so the difference lies between the model and
+the transistors and not between the two runs. In that run S1's held values stray from the model
+by up to 0.7 mV, about 0.3 mV for each unit of the previous decision and the rest of the order
+of the 0.6 mV solver error at reltol = 1e-3.
+
+The model's parameters can be trusted at tt only. At ss the four lead-in clocks are too short
+(the stage outputs' common mode starts near 1.15 V after the uic start and takes 6 to 8 clocks
+to settle), the flip-around fits miss by up to 5.6 mV and the model gives 43.65 dB. The model's
+rows are all at tt, so this costs no row.
+
+Two findings of the core run wait for a designer. The flash strobe kicks S6's output by about
+150 mV of common mode and 15 % of its signal, so the flash's upper comparator tripped at 69.2 mV
+in the core run against 63.2 mV on the quiet ladder deck. S3 and S5 have gains of 1.981 and
+1.990 against 1.999 and 2.000 for S4 and S6, and in the first core run the odd stages' output
+common mode at the end of amplification sat 40 to 50 mV below the even ones'. Both stay inside
+the redundancy, and neither has been traced to its cause.
+
+The planted model fault (tests/faults/fa_cf_unit_left_out.patch) leaves out one of the four Cf
+units on mdac_fa's P side. The model then gives dnl_lsb 1.00 (missing codes) against 0.22, and
+inl_lsb 1.88 against 0.30, run by hand on a patched copy. A C3 unit left out of mdac_ug was
+the first choice, but layout/mdac_ug.py draws its capacitor array from a fixed list of nets, not
+from the schematic's instances, so such a patch would leave the simulated extraction unchanged.
