@@ -86,6 +86,7 @@ build/cocado_logic.json: $(LOGIC) Makefile
 # placed and routed logic, the kit's stock OpenROAD flow with products under build/flow
 # Any change of the sources starts the flow afresh, because ORFS tracks neither its configuration
 # nor the SDC after synthesis.
+FLOW_HOME ?= /opt/orfs/flow
 FLOW_CORES ?= 2
 FLOW_SOURCES := $(LOGIC) flow/config.mk flow/cocado_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl \
   flow/fill.tcl
