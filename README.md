@@ -19,53 +19,59 @@ decisions with redundancy:
  REFP/REFN ─► ladder (taps, VCM, VCMI)    IBIAS, PD ─► bias    CLK, PD ─► clockgen ─► phases, strobes, CLKD
 ```
 
-The blocks, nets and port orders are in doc/blocks.md, the review of the plan in
-doc/design_review.rst, and the design failures met so far in doc/design_notes.md.
+The datasheet is doc/datasheet.md. The blocks, nets and port orders are in doc/blocks.md, the
+review of the plan in doc/design_review.rst, and the design failures met so far in
+doc/design_notes.md.
 
 ## Results
 
 Every block that the stage-1 residue bench holds is drawn and simulated from its extraction
 (Magic's capacitance, with each device's fingers merged back, see below): stages 1 and 2
 (mdac_ug, one cell), the clock generator, the bias network, the ladder and the dummy that loads
-S2 and S6. Stages 3 to 6 and the flash are still schematic. The logic rows are Icarus runs. Run G
-is `bash .ci/run` with an empty HOME on a clean clone of commit 4d57155 (2026-12-21, 8 cores,
-nothing else on the machine), which ran `signoff run` on all six configurations and ended
-SIGNOFF PASS for clockgen, bias, ladder, fa_dummy and mdac_ug and SIGNOFF OPEN for cocado, in
-1,744 s of wall time and 145.2 core-minutes of CPU. Run H, the same on a clean clone of commit
-c0789ea (the layout scripts tidied, every GDS and extraction unchanged), gave every figure below
-again, to the last digit, in 1,936 s and 161.2 core-minutes. The figures of a row with several corners or
-temperatures are listed in that order, and the margin is taken from the worst of them. Run F,
-the landing before, had only stage 1 drawn, and the design notes keep it and run E (schematic)
-where a figure is compared.
+S2 and S6. Stages 3 to 6 and the flash are still schematic, so a whole-converter figure is
+*mixed*: the drawn blocks extracted, the rest schematic. The logic rows are Icarus runs and the
+flow rows OpenROAD on the routed logic, and the model rows come from the behavioural model fed by
+its own block runs at tt. Run I is `bash .ci/run` with an empty HOME on a clean clone of commit
+32ee8dc (2026-12-21, 8 cores, nothing else on the machine), which ran `signoff run` on all six
+configurations and ended SIGNOFF PASS for every one of them (clockgen, bias, ladder, fa_dummy,
+mdac_ug and cocado) in 2,078 s of wall time and 161.3 core-minutes of CPU. Every circuit figure
+of run I equals that of runs G and H (commits 4d57155 and c0789ea) to the last digit, except
+pd_current, which now holds the routed logic. The figures of a row with several corners or
+temperatures are listed in that order, and the margin is taken from the worst of them.
 
 | Row | Limit | Figure | Margin | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %; ss 0.128 / 0.136 / 0.162 %; ff 0.151 / 0.167 / 0.207 % (0/27/70 °C) | 0.043 % (ff, 70 °C) | extracted | G, met |
-| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.137 %, ss 0.128 %, ff 0.207 % (each corner's own temperature) | 0.043 % (ff) | extracted | G, met |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 64.09 / 65.11 / 66.92°; ss 62.88 / 63.99 / 65.84°; ff 65.29 / 66.36 / 68.41° | 7.88° (ss, 0 °C) | extracted | G, met |
-| sndr_tt | ≥ 45 dB | 48.40 dB | 3.40 dB | extracted | G, met |
-| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | 3.37 dB (ss) | extracted | G, met |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | extracted | G, met |
-| pd_current | ≤ 2 µA | 1.28 µA at ff, 70 °C | 0.72 µA | extracted | G, met |
-| power | ≤ 5 mW | 2.00 mW at tt | 3.00 mW | extracted | G, met |
-| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | G, met |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | G, met |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | G, met |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
-| model_sndr and model agreement ≤ 1.5 dB, model_enob (stretch) | | not built | | model | pending |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB at tt | -6.98 dB | extracted | G, unmet, gates nothing |
-| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | G, met |
-| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | G, met |
-| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | G, met |
-| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | G, met |
-| bias ready (bias's own configuration) | ≤ 400 ns | tt 244 / 253 / 270; ss 266 / 275 / 290; ff 227 / 237 / 255 ns | 110 ns (ss, 70 °C) | extracted | G, met |
-| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | G, met |
-| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | G, met |
-| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | G, met |
-| ota_gain (own row) | ≥ 66 dB | least 78.0 dB (ss, 70 °C), table below | 12.0 dB | schematic | G, met |
-| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 83.9 dB at tt, 27 °C | 17.9 dB | schematic | G, met |
-| ota_gain_swing (own row) | ≥ 60 dB | least 72.8 dB (ss, 70 °C) | 12.8 dB | schematic | G, met |
-| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.7 dB (ss, 70 °C) | 8.7 dB | schematic | G, met |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %; ss 0.128 / 0.136 / 0.162 %; ff 0.151 / 0.167 / 0.207 % (0/27/70 °C) | 0.043 % (ff, 70 °C) | extracted | I, met |
+| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.137 %, ss 0.128 %, ff 0.207 % (each corner's own temperature) | 0.043 % (ff) | extracted | I, met |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 64.09 / 65.11 / 66.92°; ss 62.88 / 63.99 / 65.84°; ff 65.29 / 66.36 / 68.41° | 7.88° (ss, 0 °C) | mixed | I, met |
+| sndr_tt | ≥ 45 dB | 48.40 dB | 3.40 dB | mixed | I, met |
+| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | 3.37 dB (ss) | mixed | I, met |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | mixed | I, met |
+| pd_current | ≤ 2 µA | 1.52 µA at ff, 70 °C, routed logic as kit cells | 0.48 µA | mixed | I, met |
+| power | ≤ 5 mW | 2.00 mW at tt | 3.00 mW | mixed | I, met |
+| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | I, met |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | I, met |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | I, met |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns, slow Liberty, 5 % derate | 4.61 ns | routed logic | I, met |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns, fast Liberty, 5 % derate | 0.126 ns | routed logic | I, met |
+| flow_violations | 0 | 0 | | routed logic | I, met |
+| model_sndr (stretch, no limit) and goal model_agreement_db | ≤ 1.5 dB from sndr_tt | 49.63 dB at tt, 1.23 dB from sndr_tt | 0.27 dB | model | I, met |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits at tt, noise estimated | 0.33 bits | model | I, met |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.22 LSB at tt, noise estimated | 0.28 LSB | model | I, met |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB at tt, noise estimated | 0.70 LSB | model | I, met |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB at tt | -6.98 dB | mixed | I, unmet, gates nothing, in signoff/pending |
+| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | I, met |
+| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | I, met |
+| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | I, met |
+| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | I, met |
+| bias ready (bias's own configuration) | ≤ 400 ns | tt 244 / 253 / 270; ss 266 / 275 / 290; ff 227 / 237 / 255 ns | 110 ns (ss, 70 °C) | extracted | I, met |
+| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | I, met |
+| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | I, met |
+| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | I, met |
+| ota_gain (own row) | ≥ 66 dB | least 78.0 dB (ss, 70 °C), table below | 12.0 dB | schematic | I, met |
+| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 83.9 dB at tt, 27 °C | 17.9 dB | schematic | I, met |
+| ota_gain_swing (own row) | ≥ 60 dB | least 72.8 dB (ss, 70 °C) | 12.8 dB | schematic | I, met |
+| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.7 dB (ss, 70 °C) | 8.7 dB | schematic | I, met |
 
 The pm bench opens 28 loops at each point: every stage's differential and common-mode loop and
 every booster's differential and common-mode loop. Its least margin is S2's booster_n
@@ -81,12 +87,53 @@ VCMI replica are stronger, and the ladder and dummy are extracted. The plan note
 13-in-64 record moves by up to 1.5 dB when the sample instants move by 0.1 ns. We have not
 separated these causes. Power rose by 60 µW with the bias change (1.94 to 2.00 mW).
 doc/plots/sndr_spectrum_tt.png is the spectrum of the sndr_tt record, written by `make sndr`
-(this copy from run E, on the schematic).
+on a clean clone of commit 84558d4 (48.40 dB, the same as run I).
 
-Every row that is not met or not built yet is listed in signoff/pending with its reason: the
-logic's flow, the model and its agreement goal, two planted faults and the datasheet. The four
-new configurations and signoff/mdac_ug.toml end SIGNOFF PASS in run G, and signoff/cocado.toml
-ends SIGNOFF OPEN on the pending rows alone.
+Every locked row, goal and part of the specification is met or built in run I, and every
+configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still lists what is short of
+its aim: the stretch row sndr_40msps, which gates nothing, the sndr and sndr40 runs' CPU against
+the plan's 12-minute ceiling, and the routed logic's share of the power-down current against the
+0.8 µA that design review row 15 budgets for it.
+
+### Behavioural model
+
+The model (model/, `make model`) takes its parameters from its own block runs at the corner,
+made through the cells that signoff passes it: a 14-clock transient of the whole analog core with
+DC levels and two ramps through S1's sampling edge (every stage's gain, reference step, offset
+and settling time constant, and the sampling instant, input network included), a ladder deck with
+every comparator on its tap (the thresholds), and .noise runs of a unity-gain and a flip-around
+stage held in amplification. It then rebuilds the sndr_tt record from the same stimulus file
+(benches/sndr_stimulus.inc, which benches/sndr.sp includes too) without noise or random
+mismatch, and adds one fixed draw of capacitor mismatch (the kit's cap_cmim matching, unit by
+unit), comparator offset and the noise estimate for ENOB, DNL and INL. Its noise is an estimate:
+kT/C of the sampling capacitors plus each stage kind's output noise from .noise, 569 µV rms at the
+input at tt. The record moves between about 48.4 and 50.6 dB when the sampling instant (0.875 ns
+after the middle of the CLK fall) moves by ±25 ps, so the 1.23 dB of agreement rests on that
+measured instant. Its parameters hold at tt only (design notes), where every model row is set.
+The planted fault fa_cf_unit_left_out (one Cf unit left out of mdac_fa's P side) takes model_dnl
+from 0.22 to 1.00 LSB (missing codes), run I.
+
+| Model figure at tt, run I | Value |
+|---|---|
+| SNDR of the sndr_tt record, no noise | 49.63 dB (transistors 48.40 dB) |
+| SINAD and ENOB at 9.84 MHz, −1 dBFS, 16,384 samples, noise estimated | 47.66 dB, 7.63 bits |
+| largest DNL and INL, sine histogram of 131,072 samples, end-point line | 0.22 LSB, 0.30 LSB |
+| sampling delay after the middle of the CLK fall | 0.875 ns |
+| stage 1 and 2 gain | 0.9997, 0.9988 |
+| stage 3 to 6 gain | 1.981, 2.000, 1.990, 1.993 |
+| settling time constants, stages 1 to 6 | 2.41, 1.66, 2.99, 2.55, 2.63, 2.11 ns |
+
+### Logic and flow
+
+The logic (rtl/cocado_logic.sv) is taken through the kit's stock OpenROAD flow by `make flow`
+(flow/config.mk, products in build/flow) at the slow and fast Liberty corners, filled with
+sg13g2_fill cells only, and `make flow-bench` times the routed logic again in OpenSTA, one corner a
+session, with a 5 % derate. Its worst setup slack (4.61 ns at the slow corner) is the 5 ns bound
+on PD's path into the synchroniser, and the data paths have 15.62 ns. At 25 ns (40 MS/s) the
+slow corner keeps 3.12 ns. The pd bench simulates the routed netlist with its clock tree, port
+buffers and fill as kit cells (`make netlist`). The planted fault even_sums_on_rising_edge
+(even stages' partial sums on the rising edge of CLKD) gives 546 failures in the logic's bench,
+run I.
 
 ### Drawn blocks
 
@@ -139,7 +186,7 @@ mismatch (sigma) for one 50 fF unit.
 | the five | 87,351 µm² | | |
 
 DRC is the kit's KLayout deck and LVS is Magic and netgen, both run by signoff, in each block's
-own configuration and in signoff/mdac_ug.toml (run G). The planted
+own configuration and in signoff/mdac_ug.toml (run I, and runs G and H before it). The planted
 layout fault tests/faults/c2_unit_on_c1_plate.patch puts one C2 unit's bottom plate on C1a's net,
 and LVS of signoff/mdac_ug.toml catches it.
 
@@ -168,77 +215,111 @@ reaches the edge of triode at the end of the swing, which the gain at swing alre
 | Budget | Value |
 |---|---|
 | MOSFETs in the analog part (`make count`) | 1,042 of 1,050 (S1, S2 154 each; S3 to S6 120 each; flash 66; clockgen 124; bias 48; ladder 4; S6 dummy 12) |
-| Logic, synthesised on sg13g2_stdcell | 126 cells, 43 flip-flops, 3,028 µm² |
+| Logic, routed by the stock flow on sg13g2_stdcell | 186 cells (43 flip-flops) of 3,522 µm² and 454 fill cells in a 122.3 µm square block of 14,956 µm² (126 cells and 3,028 µm² synthesised alone), run I |
 | Latency | the code of a sample taken at a CLK fall is on D after the fourth rising CLKD edge that follows |
 | VALID | high after the 32nd clock after PD falls |
-| Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run G |
+| Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run I; about 0.26 mm² estimated for the whole macro (datasheet) |
+| Power by block | datasheet, from the hand-run bench power_split at tt (logic 50.2 µW as routed kit cells, not part of the power row's d_cosim logic) |
 
-CPU of each run in runs G and H. Every ngspice run is one thread, at most eight ran at once on the
-eight cores, and nothing else of ours ran on the machine, so a run's wall time (its run folder's
-first and last files) stands for its CPU. For the sndr, sndr40 and wake runs of run G the
-ngspice CPU time, sampled every 5 s, agreed with it within 0.3 minutes. The same work took 11 %
-more CPU in run H than in run G, which shows how much the machine alone moves these figures.
+CPU of each run in run I. Every ngspice run is one thread, at most eight ran at once on the eight
+cores, and nothing else of ours ran on the machine, so a run's wall time (its run folder's first
+and last files) stands for its CPU. The model bench prints its own children's CPU (bench_cpu_s).
+Runs G and H, the same work without the model, the flow and their faults, took 145.2 and 161.2
+core-minutes, which shows how much the machine alone moves these figures.
 
 | Bench | Runs in CI | CPU a run | Ceiling of the plan |
 |---|---|---|---|
-| sndr (74.5 clocks) | 3 | 14.3 to 15.4 min | 12 min |
-| sndr40 | 1 | 14.8 to 15.4 min | 12 min |
-| wake (55 clocks) | 3 | 8.5 to 9.1 min | 10 min |
-| residue (18 clocks), cocado.toml | 9 | 2.8 to 4.8 min | 4 min |
-| residue, mdac_ug.toml | 3 | 2.8 to 4.2 min | 4 min |
-| pm | 9 | 0.7 to 1.1 min | 2 min |
-| pd (logic as kit cells) | 1 | 1.9 min | 8 min |
-| offset | 30 | 7 to 13 s | 20 s |
+| sndr (74.5 clocks) | 3 | 14.3 to 14.9 min | 12 min |
+| sndr40 | 1 | 13.8 min | 12 min |
+| wake (55 clocks) | 3 | 8.8 to 9.1 min | 10 min |
+| residue (18 clocks), cocado.toml | 9 | 3.7 to 4.0 min | 4 min |
+| residue, mdac_ug.toml | 3 | 3.7 to 3.8 min | 4 min |
+| pm | 9 | 0.9 to 1.1 min | 2 min |
+| pd (routed logic as kit cells) | 1 | 2.4 min | 8 min |
+| model (its four block runs and the model) | 1 | 3.9 min | |
+| offset | 30 | 6 to 13 s | 20 s |
 | ota_ac, switch | 10, 1 | 2 to 4 s | |
-| clockgen short deck (clockgen.toml) | 9 | 8 to 17 s | |
-| bias deck (bias.toml) | 9 | 4 to 11 s | |
+| clockgen short deck (clockgen.toml) | 9 | 6 to 12 s | |
+| bias deck (bias.toml) | 9 | 2 to 6 s | |
 | ladder deck (ladder.toml) | 9 | 1 to 3 s | |
 | fa_dummy deck (fa_dummy.toml) | 1 | under 1 s | |
-| DRC, LVS and extraction of the five blocks | 5 configurations | 7 to 12 s of DRC and 1 to 3 s of LVS a configuration | |
-| planted fault booster_n_swapped_inputs (ota_ac at tt, 27 °C, row ota_gain_typical) | 1 | 6 s of wall time | 3 min |
-| planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 6 s of wall time | 3 min |
-| the whole CI pass (`times`) | | 145.2 core-minutes and 29.1 minutes of wall time (run G), 161.2 and 32.3 (run H) | 200 core-minutes |
+| DRC, LVS and extraction of the five blocks | 5 configurations | 6 to 11 s of DRC and 1 to 3 s of LVS a configuration | |
+| the stock flow (`make flow`, 8 cores) and its timing (`make flow-bench`) | 1 | 49 s of wall time, 48 s of CPU by the flow's logs; 2 s | |
+| planted fault booster_n_swapped_inputs (ota_ac at tt, 27 °C, row ota_gain_typical) | 1 | a few seconds | 3 min |
+| planted fault even_sums_on_rising_edge (logic bench) | 1 | under 1 s | 3 min |
+| planted fault fa_cf_unit_left_out (model bench, row model_dnl) | 1 | 4.0 min | 3 min |
+| planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 8 s of wall time | 3 min |
+| the whole CI pass (`times`) | | 161.3 core-minutes and 34.6 minutes of wall time (run I) | 200 core-minutes |
 
-The sndr and sndr40 runs are over their ceiling of 12 minutes. Four attempts at their CPU are
-recorded in doc/design_notes.md (trtol = 15, trtol = 10 and the trapezoidal rule, each of which
-stopped an ss run with "timestep too small", and a 5 ns step ceiling in place of the 1 ns one,
-which saved nothing), so they stay at trtol = 7 with a 1 ns ceiling. The planted booster fault
-used to run ota_ac at all nine points, where its operating point took minutes at one of them
-(9.9 core-minutes in run F). It now fails the own row ota_gain_typical, which is ota_gain's
-typical point alone, so it reruns ota_ac once. The model, the logic's flow and their two faults,
-which the next work adds, were estimated at about 26 core-minutes, so the pass is expected near
-171 to 187 core-minutes, against an aim of 170 on a quiet machine and the gate of 200. In run H
-the slowest residue runs were over their 4-minute ceiling too, by up to 20 %, where run G had
-them all under it. `bash .ci/run`
-prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
+The sndr and sndr40 runs are over their ceiling of 12 minutes, and signoff/pending says so. Four
+attempts at their CPU are recorded in doc/design_notes.md (trtol = 15, trtol = 10 and the
+trapezoidal rule, each of which stopped an ss run with "timestep too small", and a 5 ns step
+ceiling in place of the 1 ns one, which saved nothing), so they stay at trtol = 7 with a 1 ns
+ceiling. The planted model fault reruns the whole model bench, so it takes the bench's
+4 minutes, a minute over the plan's 3-minute ceiling for a fault. The pass took 161.3
+core-minutes, under the aim of 170 on a quiet machine and the gate of 200. `bash .ci/run` prints
+its wall time and the CPU of every run it made, and fails above 200 core-minutes.
 
 ## Running it
 
-The project needs these tools on PATH: ngspice 45 with d_cosim, Icarus Verilog, Yosys (with
-read_slang), KLayout with the kit's PCells, Python 3 with numpy, matplotlib and pytest, the IHP
-SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off tool that judges every row. Only a run whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, signoff/pending, which CI prints.
+The project needs these tools on PATH, which come with the machine and not from a package
+registry: ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang), OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout with the kit's PCells,
+Python 3, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off tool that judges every
+row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which CI prints. The Python
+packages (numpy, matplotlib, pytest, in requirements.txt) are installed with pip by the make
+targets that need them, once for each clone.
 
-The main job, the whole converter at the typical corner, prints SNDR, SFDR and power and writes
-the spectrum to doc/plots/sndr_spectrum_tt.png:
+### First run
+
+Two commands do all the set-up on a fresh clone. Both were run that way, on clean clones with an
+empty HOME on this 8-core machine.
 
     make sndr
 
-The five drawn blocks and their merged extractions (`make all` builds both, with the logic), and
-the picture of the five:
+installs the Python packages, builds the logic for d_cosim, draws and extracts the five drawn
+blocks, and simulates the whole converter at the typical corner. It prints SNDR, SFDR and power
+(`sndr tt: ... power_mw=2.0011, sndr_db=48.402, sfdr_db=57.282`, then the rows sndr_tt, sndr and
+power as met) and writes the spectrum to doc/plots/sndr_spectrum_tt.png. It took 13 min 13 s
+(commit 84558d4), almost all of it one ngspice run.
+
+    bash .ci/run
+
+installs the apt packages make, rsync and patch and the Python packages, then runs `make check`:
+the unit tests (183 in about 18 s), the logic's flow, and `signoff run` whole on each
+configuration (clockgen, bias, ladder, fa_dummy, mdac_ug and cocado). Each configuration prints
+its checks and ends with its verdict, and the run ends with signoff/pending, the wall time and
+the CPU of every run. Run I took 34.6 minutes and 161.3 core-minutes, and every configuration
+ended SIGNOFF PASS. It must be run as root (apt-get). On two cores we expect about 80
+minutes, which has not been tried.
+
+### Other targets
+
+The five drawn blocks and their merged extractions (`make all` builds both, with the logic and
+its flow), and the picture of the five:
 
     make layout extract
     make layout-plot
 
-The tests (the scripts' unit tests, then `signoff run` whole on each configuration in signoff/:
-clockgen, bias, ladder, fa_dummy, mdac_ug and cocado):
+The behavioural model at tt, which writes its spectrum, DNL and INL and the stage-1 residue
+transfer to doc/plots (about 4 minutes):
+
+    make model
+
+The logic through the stock flow, and its timing and route figures:
+
+    make flow flow-bench
+
+The tests (the scripts' unit tests, then `signoff run` whole on each configuration in signoff/):
 
     make check
-
-`bash .ci/run` installs what CI needs and runs `make check`.
 
 The block benches at the crossed corners (fast devices at 1.08 V and at 1.32 V, slow devices
 with best-case passives), outside CI:
 
     make crossed
+
+The power of each block group (benches/power_split.sp, about 7 minutes, by hand):
+
+    signoff sim signoff/cocado.toml power_split --corner tt

@@ -78,8 +78,10 @@ taken at CLK fall n. CLKD is CLK gated by PD inside the clock generator and is n
 Every figure below comes from ngspice on transistors unless the From column says otherwise.
 The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
 S6 dummy), so its figures are extracted throughout.
-Run G is `bash .ci/run` on a clean clone of commit 4d57155, which runs `signoff run` on every
-configuration, and run H, the same on commit c0789ea, gave every figure again to the last digit.
+Run I is `bash .ci/run` on a clean clone of commit 32ee8dc, which runs `signoff run` on every
+configuration and ended SIGNOFF PASS for each. Its circuit figures equal those of the two runs
+before it, on the same blocks, to the last digit, except the power-down current, which now
+includes the routed logic.
 In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
 S2, clock generator, bias, ladder, S6 dummy) are simulated from their extraction and S3 to S6
 and the flash from their schematics. Figures at several corners or temperatures are listed in
@@ -87,16 +89,16 @@ that order.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %, ss 0.128 / 0.136 / 0.162 %, ff 0.151 / 0.167 / 0.207 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | G |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 62.88° | ss, 0 °C (all nine points run) | mixed | G |
-| sndr_tt | ≥ 45 dB | 48.40 dB | tt | mixed | G |
-| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | tt / ss / ff | mixed | G |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | G |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %, ss 0.128 / 0.136 / 0.162 %, ff 0.151 / 0.167 / 0.207 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | I |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 62.88° | ss, 0 °C (all nine points run) | mixed | I |
+| sndr_tt | ≥ 45 dB | 48.40 dB | tt | mixed | I |
+| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | tt / ss / ff | mixed | I |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | I |
 | pd_current | ≤ 2 µA | 1.52 µA (routed logic) | ff, 70 °C | mixed | I |
-| power | ≤ 5 mW | 2.00 mW | tt | mixed | G |
-| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | G |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | G |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | G |
+| power | ≤ 5 mW | 2.00 mW | tt | mixed | I |
+| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | I |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | I |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | I |
 | flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | I |
 | flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | I |
 | flow_violations | 0 | 0 | | routed logic (OpenROAD) | I |
@@ -104,7 +106,7 @@ that order.
 | model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | I |
 | model_dnl (own row) | ≤ 0.5 LSB | 0.22 LSB | tt | model, noise estimated | I |
 | model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | I |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB, not met | tt | mixed | G |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB, not met | tt | mixed | I |
 
 The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
 logic runs in ngspice's d_cosim there and draws nothing from VDDD, so that row holds no logic
@@ -115,15 +117,15 @@ configuration.
 
 | Row | Limit | Figure (tt / ss / ff, worst temperature) | From | Run |
 |---|---|---|---|---|
-| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | G |
-| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | G |
-| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | G |
-| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | G |
-| bias ready after PD falls | ≤ 400 ns | 270 / 290 / 255 ns | extracted | G |
-| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | G |
-| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | G |
-| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | G |
-| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 78.0 dB (ss, 70 °C) | schematic | G |
+| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | I |
+| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | I |
+| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | I |
+| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | I |
+| bias ready after PD falls | ≤ 400 ns | 270 / 290 / 255 ns | extracted | I |
+| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | I |
+| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | I |
+| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | I |
+| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 78.0 dB (ss, 70 °C) | schematic | I |
 
 ## Behavioural model
 
@@ -197,10 +199,10 @@ The converter is woken by PD as follows.
 2. PD falls. It may fall at any point of CLK, because the clock generator restarts only while
    CLK is low, so no phase is cut short.
 3. The bias lines settle within 1 % of their levels in less than 400 ns (227 to 290 ns over the
-   nine corner and temperature points, bias row, run G).
+   nine corner and temperature points, bias row, run I).
 4. VALID rises after the 32nd rising CLK edge that follows PD falling.
 5. Every code from VALID on is within 2 LSB of the settled code, at every corner (wakeup row,
-   32 clocks at tt, ss and ff, run G).
+   32 clocks at tt, ss and ff, run I).
 
 The wake bench starts from the worst case the specification names: every CMFB capacitor and
 control node discharged and a DC input of +0.18 V differential. At tt the codes are already
@@ -210,13 +212,13 @@ within 2 LSB of 174 from clock 7, so VALID sets the figure. The plot comes from
 
 ![Wake-up at tt](plots/wake_tt.png)
 
-In power-down the converter draws 1.28 µA from both supplies at ff, 70 °C with CLK running (pd
-row, run G). D and VALID are held low.
+In power-down the converter draws 1.52 µA from both supplies at ff, 70 °C with CLK running, the
+routed logic included (pd row, run I). D and VALID are held low.
 
 ## Area
 
 The five drawn blocks are placed from the kit's PCells by scripts in layout/, pass DRC and LVS
-in their own configurations, and their areas are signoff's CELL.area_um2 in run G.
+in their own configurations, and their areas are signoff's CELL.area_um2 in run I.
 
 | Block | Instances | Area each (µm²) | Width × height (µm) |
 |---|---|---|---|

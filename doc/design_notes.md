@@ -703,3 +703,19 @@ units on mdac_fa's P side. The model then gives dnl_lsb 1.00 (missing codes) aga
 inl_lsb 1.88 against 0.30, run by hand on a patched copy. A C3 unit left out of mdac_ug was
 the first choice, but layout/mdac_ug.py draws its capacitor array from a fixed list of nets, not
 from the schematic's instances, so such a patch would leave the simulated extraction unchanged.
+
+## Converter with the model and the routed logic
+
+Run I (`bash .ci/run` with an empty HOME on a clean clone of commit 32ee8dc) ended SIGNOFF PASS
+for all six configurations, in 2,078 s of wall time and 161.3 core-minutes of CPU. Every circuit
+figure equals runs G and H, except pd_current, which rose from 1.28 to 1.52 µA with the routed
+logic (section on the stock flow). The model agrees with sndr_tt within 1.23 dB, and the three
+planted faults in cocado.toml are caught (logic 546 failures, booster gain 0 dB, model DNL
+1.00 LSB). The model adds 3.9 minutes of CPU to the pass and its fault another 4.0, which is a
+minute over the plan's ceiling for a fault, because signoff reruns the whole model bench under
+it. Together with the flow (under a minute) they cost about 9 core-minutes, against the 26 that
+design review row 19 estimated.
+
+`make sndr` on a clean clone of commit 84558d4 with an empty HOME installed the Python packages,
+drew and extracted the five blocks and ran the sndr bench at tt in 13 min 13 s (48.402 dB,
+2.001 mW), the same figures as the CI pass.
