@@ -91,8 +91,8 @@ on a clean clone of commit 84558d4 (48.40 dB, the same as run I).
 
 Every locked row, goal and part of the specification is met or built in run I, and every
 configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still lists what is short of
-its aim: the stretch row sndr_40msps, which gates nothing, the sndr and sndr40 runs' CPU against
-the plan's 12-minute ceiling, and the routed logic's share of the power-down current against the
+its aim: the stretch row sndr_40msps, which gates nothing, the CPU of the sndr and sndr40 runs and
+of the planted model fault against the plan's ceilings, and the routed logic's share of the power-down current against the
 0.8 µA that design review row 15 budgets for it.
 
 ### Behavioural model
