@@ -1,7 +1,5 @@
 * power_split: Cocado power by block at 20 MS/s, every block group on its own supply
-.param period=50n
-.param fin={13/64/period}
-.param amplitude={0.25*10**(-1/20)}
+.include $ROOT/benches/sndr_stimulus.inc
 .csparam period={period}
 .csparam vdd_level={vdd}
 .csparam vddd_level={vddd}
