@@ -57,18 +57,18 @@ XLtail3 tail vbn 0 0 sg13_lv_nmos w=64u l=0.5u ng=8 m=4
 XLcp ps vbpc mid vload sg13_lv_pmos w=24u l=0.5u ng=8 m=8
 
 * booster_n of every stage: tail and two loads, two sinks, two cascodes, set point
-XLbntail bntail vbbp vload vload sg13_lv_pmos w=20u l=2u ng=5 m=6
+XLbntail bntail vbbp vload vload sg13_lv_pmos w=24u l=2u ng=6 m=6
 XLbnload ng vbbp vload vload sg13_lv_pmos w=4u l=2u m=12
-XLbnsink bnf vbbns 0 0 sg13_lv_nmos w=3u l=0.25u ng=3 m=12
+XLbnsink bnf vbbns 0 0 sg13_lv_nmos w=6u l=1u ng=3 m=12
 XLbncasc ng vbbnc bnf 0 sg13_lv_nmos w=2u l=0.3u m=12
-XLbnset 0 vsetn bntail vload sg13_lv_pmos w=2.4u l=0.3u m=6
+XLbnset 0 vsetn bntail vload sg13_lv_pmos w=4.8u l=0.3u ng=2 m=6
 
 * booster_p of stages 1 and 2, the same
-XLbptail bptail vbbn 0 0 sg13_lv_nmos w=14u l=4u ng=7 m=2
+XLbptail bptail vbbn 0 0 sg13_lv_nmos w=16u l=4u ng=8 m=2
 XLbpload pg vbbn 0 0 sg13_lv_nmos w=2u l=4u m=4
-XLbpsink bpf vbbps vload vload sg13_lv_pmos w=4u l=0.25u ng=4 m=4
+XLbpsink bpf vbbps vload vload sg13_lv_pmos w=8u l=0.5u ng=4 m=4
 XLbpcasc pg vbbpc bpf vload sg13_lv_pmos w=2u l=0.3u m=4
-XLbpset vload vsetp bptail 0 sg13_lv_nmos w=3.6u l=0.3u m=2
+XLbpset vload vsetp bptail 0 sg13_lv_nmos w=7.2u l=0.3u ng=2 m=2
 
 * VCMI reaches the OTA inputs and the capacitor top plates through the summing-node switches
 * while a stage samples. The switches are held closed, with the bottom plates on 0.6 V.

@@ -145,16 +145,16 @@ XMsw9 VBPC pdb d9 VSS sg13_lv_nmos w=1u l=0.13u
 XMs9 d9 VBBN VSS VSS sg13_lv_nmos w=6u l=4u ng=3
 
 * VBBNS, booster_n sink line
-* one unit into one 1/0.25 um sink finger, its drain held at the fold level by a cascode copy
+* one unit into one 2/1 um sink finger, its drain held at the fold level by a cascode copy
 * on VBBNC, so that the sinks copy its current at the same V_DS
 XMpns e11 VBBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 XMswns VBBNS PD e11 VDDA sg13_lv_pmos w=1u l=0.13u
 XMkns VBBNS VBBNC dn VSS sg13_lv_nmos w=2u l=0.3u
-XMnsd dn VBBNS VSS VSS sg13_lv_nmos w=1u l=0.25u
+XMnsd dn VBBNS VSS VSS sg13_lv_nmos w=2u l=1u
 XMoffns VBBNS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * VBBPS, booster_p sink line, the same for the PMOS sinks
-XMpsd dd VBBPS VDDA VDDA sg13_lv_pmos w=1u l=0.25u
+XMpsd dd VBBPS VDDA VDDA sg13_lv_pmos w=2u l=0.5u
 XMksd VBBPS VBBPC dd VDDA sg13_lv_pmos w=2u l=0.3u
 XMswsd VBBPS pdb d10 VSS sg13_lv_nmos w=1u l=0.13u
 * one unit

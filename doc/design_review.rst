@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 fault that they showed with a concrete case, the fix taken into the plan, and the test or run
 that covers it now. Rows 10 and 11 come from a second reading of the plan and the
 specification, rows 12 to 15 from a review of the gain-boosted OTA that replaced the first
-cut's telescopic one, and rows 16 to 22 from a review of the plan to draw the clock generator,
-bias, ladder and dummy after stage 1 was drawn.
+cut's telescopic one, rows 16 to 22 from a review of the plan to draw the clock generator,
+bias, ladder and dummy after stage 1 was drawn, and row 23 from a whole-converter run with
+device mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +207,10 @@ bias, ladder and dummy after stage 1 was drawn.
        segments drawn as one row of equal units with a dummy at each end.
      - ladder row tap_error at every corner and temperature, extracted; benches/ladder_kick.sp
        by hand
+   * - 23
+     - With mismatch a booster could hold its OTA's cascodes off after a wake-up: 18.8 dB
+       SNDR at tt.
+     - serious
+     - Each booster's tail is twice a sink; sinks are larger, matched units.
+     - rows booster_n_recovery and booster_p_recovery (30 samples), sndr_woken_mismatch
+       (2 draws), tt

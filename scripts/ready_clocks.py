@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import TableError, crossings, fail, midlevel, read_code, read_table, run_folder  # noqa: E402
+from waveforms import TableError, fail, midlevel, read_code, read_table, reads_after_pd, run_folder  # noqa: E402
 
 PINS = "wake_pins.txt"
 COLUMNS = ["clk", "pd", "valid", "inp", "inn", "refp", "refn", *[f"d{bit}" for bit in range(8)]]
@@ -22,24 +22,15 @@ def ideal_code(vin, vref):
 
 def wake_sequence(table):
     """Ideal code, and the code and VALID after each rising CLK edge that follows PD falling."""
-    time, clk, pd = table["time"], table["clk"], table["pd"]
-    level = midlevel(clk)
-    pd_falls = crossings(time, pd, level, rising=False)
-    if len(pd_falls) != 1:
-        raise TableError(f"PD falls {len(pd_falls)} times in the run, the wake bench needs once")
-    rises = crossings(time, clk, level, rising=True)
-    falls = crossings(time, clk, level, rising=False)
-    rises = rises[rises > pd_falls[0]]
-
-    # read each clock's code mid-period, at the CLK fall that follows its rising edge
-    reads = [falls[falls > rise][0] for rise in rises if np.any(falls > rise)]
+    time = table["time"]
+    level = midlevel(table["clk"])
+    pd_fall, reads = reads_after_pd(table)
     if len(reads) < MINIMUM_CLOCKS:
         raise TableError(f"the run holds {len(reads)} clocks after PD falls, fewer than {MINIMUM_CLOCKS}")
-    reads = np.array(reads)
     codes = read_code(table, reads, level)
     valid = np.interp(reads, time, table["valid"]) > level
 
-    settled = time > pd_falls[0]
+    settled = time > pd_fall
     vin = np.mean(table["inp"][settled] - table["inn"][settled])
     vref = np.mean(table["refp"][settled] - table["refn"][settled])
     return ideal_code(vin, vref), codes, valid

@@ -78,19 +78,24 @@ def plot(codes, path):
     plt.close(figure)
 
 
-def main(argv):
+def report(argv, name, pins, columns, record):
+    """Read a bench's pin table, take its record and print its SNDR and SFDR."""
     folder = run_folder(argv)
     try:
-        table = read_table(os.path.join(folder, PINS), COLUMNS)
-        codes = record_codes(table)
+        table = read_table(os.path.join(folder, pins), columns)
+        codes = record(table)
         sndr, sfdr = figures(codes)
     except TableError as error:
-        fail("sndr", str(error))
+        fail(name, str(error))
 
-    np.savetxt(os.path.join(folder, "sndr_codes.txt"), codes, fmt="%d")
-    plot(codes, os.path.join(folder, "sndr_spectrum.png"))
+    np.savetxt(os.path.join(folder, f"{name}_codes.txt"), codes, fmt="%d")
+    plot(codes, os.path.join(folder, f"{name}_spectrum.png"))
     print(f"sndr_db = {sndr:.3f}")
     print(f"sfdr_db = {sfdr:.3f}")
+
+
+def main(argv):
+    report(argv, "sndr", PINS, COLUMNS, record_codes)
 
 
 if __name__ == "__main__":

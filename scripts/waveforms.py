@@ -82,3 +82,21 @@ def read_code(table, times, level):
         high = np.interp(times, table["time"], table[f"d{bit}"]) > level
         code += high.astype(int) << bit
     return code
+
+
+def reads_after_pd(table):
+    """PD's fall, and the CLK fall after each rising CLK edge that follows it, where a code is read.
+
+    Clock k is the k-th rising edge after PD falls; its code is read mid-period, at the CLK fall
+    that follows, between the rising edges where D changes.
+    """
+    time, clk, pd = table["time"], table["clk"], table["pd"]
+    level = midlevel(clk)
+    pd_falls = crossings(time, pd, level, rising=False)
+    if len(pd_falls) != 1:
+        raise TableError(f"PD falls {len(pd_falls)} times in the run, the bench needs once")
+    rises = crossings(time, clk, level, rising=True)
+    falls = crossings(time, clk, level, rising=False)
+    rises = rises[rises > pd_falls[0]]
+    reads = [falls[falls > rise][0] for rise in rises if np.any(falls > rise)]
+    return pd_falls[0], np.array(reads)

@@ -1,0 +1,49 @@
+* sndr_wake: Cocado woken from PD with CMFB capacitors discharged, then the sndr bench's sine
+.include $ROOT/benches/sndr_stimulus.inc
+.csparam period={period}
+
+.include cells/cocado_core.spice
+.include cells/cocado.spice
+.model cocado_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cocado_logic.vvp"] delay=0.5n
+
+* supplies and references
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vrefp refp_src 0 0.85
+Vrefn refn_src 0 0.35
+Rrefp refp_src refp 10
+Rrefn refn_src refn 10
+Ibias 0 ibias 10u
+Rbias ibias 0 10meg
+
+* input, clock, and PD falling mid-way through the low half of clock 4, as in the wake bench
+Vinp inp_src 0 sin(0.6 {amplitude} {fin})
+Vinn inn_src 0 sin(0.6 {-amplitude} {fin})
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+Vclk clk_src 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
+Rclk clk_src clk 50
+Vpd pd_src 0 pwl(0 {vdd} {4.25*period} {vdd} {4.25*period+200p} 0)
+Rpd pd_src pd 50
+
+Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 cocado
+
+.include $ROOT/benches/wake_start.inc
+
+.control
+save v(clk) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+* PD falls at 4.25 periods; clock 103 after it rises at 106.5 periods and its code is read at
+* the fall that follows.
+let tstop = 107.2*period
+* The run starts with uic from the nodes set above and every other node at 0 V, because the
+* operating point that follows the first event pass of the XSPICE bridges fails to converge.
+* Solver settings as in the wake bench, from the same start.
+option reltol=1e-3 xtrtol=10 klu
+tran 1n $&tstop uic
+
+linearize v(clk) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+set wr_singlescale
+set wr_vecnames
+wrdata sndr_wake_pins.txt v(clk) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.endc
+.end

@@ -719,3 +719,56 @@ design review row 19 estimated.
 `make sndr` on a clean clone of commit 84558d4 with an empty HOME installed the Python packages,
 drew and extracted the five blocks and ran the sndr bench at tt in 13 min 13 s (48.402 dB,
 2.001 mW), the same figures as the CI pass.
+
+## Boosters that held a stage collapsed after a wake-up
+
+A whole-converter run at tt with the kit's mismatch models on every device, woken by PD, gave
+18.8 dB SNDR (47.2 dB with nominal devices). Stage 2's booster_n outputs sat at 0.31 V and its
+NMOS cascode sources at 25 mV, so its NMOS half carried almost no current and the stage put out
++100 to +176 mV at the end of every amplification. Until then only the comparators had been
+simulated with mismatch, the converter benches had used nominal devices, and the boosters'
+start-up had been checked without mismatch.
+
+Cause. During a wake-up the OTA's cascode sources pass close to VSS (booster_p's close to
+VDDA). There booster_n's set-point device turns off and each input takes half the 25 µA tail,
+12.5 µA, which left 2.5 µA of each 15 µA sink for the fold cascode against the 5 µA load. The
+output then rose and turned the OTA's cascode back on only while the sinks stayed within 17 % of
+their design current. The sinks were 1/0.25 µm units with about 11 % sigma of current mismatch
+each, mirrored from one such unit in the bias cell, so some draws held the output low for good.
+booster_p had the same 2.5 µA between its 20 µA sinks and half its 35 µA tail.
+
+The booster_start bench (own rows booster_n_recovery and booster_p_recovery) holds one booster of
+each kind on the bias cell's lines with its sense inputs 25 mV from the rail and asks for at
+least 0.1 V more gate drive than the cascode needs in normal operation, in each of 30 fixed-seed
+mismatch samples at tt. On commit 344c791 booster_n gave 0.153 to 1.149 V against 0.5 V, with 5
+of 30 samples short (samples 2, 5, 9, 11 and 12), and booster_p 0.851 to 1.129 V against
+0.66 V. The converter row sndr_woken_mismatch (bench sndr_wake: the wake bench's start with
+every CMFB node discharged and PD falling at 4.25 periods, then the sndr bench's sine, and the 64
+codes from the 40th clock after PD falls) gave 48.56 and 23.98 dB for its two draws on the same
+commit, with `signoff sim signoff/cocado.toml sndr_wake --corner tt`.
+
+Fix, the first attempt. Each booster's tail is now twice a sink: booster_n's tail six units
+(30 µA) with a two-unit set-point device (10 µA), booster_p's tail eight units (40 µA) with a
+two-unit set point. With the sense inputs collapsed each input takes its sink's whole current,
+the fold cascodes carry nothing and the loads swing the outputs; a sink would have to be a third
+(booster_n) or a quarter (booster_p) above its design current to hold them. In normal operation
+every input, fold cascode and load carries what it did before. The sinks are now 2/1 µm NMOS units
+(3.6 % sigma a unit) and 2/0.5 µm PMOS units (2.1 %), and the bias cell's VBBNS and VBBPS masters
+are one such unit each. Both devices stay saturated at the folds' 0.18 V, and the NMOS one has
+more output resistance than the short unit had. The six booster_n and two booster_p take 40 µA
+more, about 48 µW. layout/mdac_ug.py and layout/bias.py place the devices from the schematic, so
+the drawings follow: DRC and LVS are clean and both outlines are unchanged.
+
+With the fix, by `signoff sim` at the corners named: booster_start gives 1.114 to 1.172 V
+(booster_n) and 1.122 to 1.171 V (booster_p) over the 30 samples, and 1.036 / 1.044 V at ss and
+1.263 / 1.255 V at ff with nominal devices. sndr_wake gives 48.37 and 48.82 dB. The larger sinks
+load the fold nodes, and the least phase margin, S2's booster_n loop, fell from 64.09° to 61.28°
+at tt, 0 °C (60.18° at ss, 0 °C). The bias lines settle in 241 to 306 ns instead of 227 to
+290 ns, with the larger sink gates on VBBNS and VBBPS (bias deck's gate loads updated to the new
+sizes). The residue error is 0.130 to 0.156 % at tt and 0.158 to 0.194 % at ff, pd_current
+1.536 µA at ff, 70 °C.
+
+A sndr_wake draw simulates 107 clocks and took about 36 minutes of CPU on a machine on which the
+pm bench's typical run took 2.1 minutes, against 0.9 to 1.1 minutes in run I; scaled to run I,
+about 17 minutes a draw. Two draws keep the CI pass under its 200 core-minute gate, so the row
+holds two.
