@@ -126,11 +126,11 @@ Xlogic CLKD pd DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 F0 F1 F2
 .param level_vcmi={0.559-0.592*(vdd-1.2)}
 .param level_vsetn={0.305-0.113*(vdd-1.2)}
 .param level_vbbp={0.613+1.425*(vdd-1.2)}
-.param level_vbbns={0.440-0.613*(vdd-1.2)}
+.param level_vbbns={0.371-0.471*(vdd-1.2)}
 .param level_vbbnc={0.565-0.646*(vdd-1.2)}
 .param level_vsetp={0.996+1.104*(vdd-1.2)}
 .param level_vbbn={0.455-0.329*(vdd-1.2)}
-.param level_vbbps={0.632+1.508*(vdd-1.2)}
+.param level_vbbps={0.662+1.475*(vdd-1.2)}
 .param level_vbbpc={0.494+1.587*(vdd-1.2)}
 .param level_tail={0.127-0.038*(vdd-1.2)}
 .param level_ns={0.286-0.087*(vdd-1.2)}
