@@ -78,10 +78,8 @@ taken at CLK fall n. CLKD is CLK gated by PD inside the clock generator and is n
 Every figure below comes from ngspice on transistors unless the From column says otherwise.
 The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
 S6 dummy), so its figures are extracted throughout.
-Run I is `bash .ci/run` on a clean clone of commit 32ee8dc, which runs `signoff run` on every
-configuration and ended SIGNOFF PASS for each. Its circuit figures equal those of the two runs
-before it, on the same blocks, to the last digit, except the power-down current, which now
-includes the routed logic.
+Run K is `bash .ci/run` on a clean clone of commit c671142, which runs `signoff run` on every
+configuration and ended SIGNOFF PASS for each.
 In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
 S2, clock generator, bias, ladder, S6 dummy) are simulated from their extraction and S3 to S6
 and the flash from their schematics. Figures at several corners or temperatures are listed in
@@ -89,24 +87,26 @@ that order.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.128 / 0.137 / 0.160 %, ss 0.128 / 0.136 / 0.162 %, ff 0.151 / 0.167 / 0.207 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | I |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 62.88° | ss, 0 °C (all nine points run) | mixed | I |
-| sndr_tt | ≥ 45 dB | 48.40 dB | tt | mixed | I |
-| sndr | ≥ 43 dB | 48.40 / 46.37 / 47.93 dB | tt / ss / ff | mixed | I |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | I |
-| pd_current | ≤ 2 µA | 1.52 µA (routed logic) | ff, 70 °C | mixed | I |
-| power | ≤ 5 mW | 2.00 mW | tt | mixed | I |
-| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | I |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | I |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | I |
-| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | I |
-| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | I |
-| flow_violations | 0 | 0 | | routed logic (OpenROAD) | I |
-| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.63 dB, 1.23 dB from sndr_tt | tt | model | I |
-| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | I |
-| model_dnl (own row) | ≤ 0.5 LSB | 0.22 LSB | tt | model, noise estimated | I |
-| model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | I |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.02 dB, not met | tt | mixed | I |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.130 / 0.137 / 0.156 %, ss 0.153 / 0.153 / 0.170 %, ff 0.158 / 0.168 / 0.194 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | K |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 60.18° | ss, 0 °C (all nine points run) | mixed | K |
+| sndr_tt | ≥ 45 dB | 48.70 dB | tt | mixed | K |
+| sndr | ≥ 43 dB | 48.70 / 46.63 / 47.85 dB | tt / ss / ff | mixed | K |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | K |
+| pd_current | ≤ 2 µA | 1.54 µA (routed logic) | ff, 70 °C | mixed | K |
+| power | ≤ 5 mW | 2.05 mW | tt | mixed | K |
+| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | K |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | K |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | K |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | K |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | K |
+| flow_violations | 0 | 0 | | routed logic (OpenROAD) | K |
+| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.60 dB, 0.90 dB from sndr_tt | tt | model | K |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | K |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | K |
+| model_inl (own row) | ≤ 1 LSB | 0.29 LSB | tt | model, noise estimated | K |
+| SNDR with mismatch, woken by PD (own row sndr_woken_mismatch) | ≥ 45 dB | 48.37 / 48.82 dB, two fixed-seed draws of every device | tt | mixed | K |
+| booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | K |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB, not met | tt | mixed | K |
 
 The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
 logic runs in ngspice's d_cosim there and draws nothing from VDDD, so that row holds no logic
@@ -121,11 +121,11 @@ configuration.
 | clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | I |
 | clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | I |
 | clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | I |
-| bias ready after PD falls | ≤ 400 ns | 270 / 290 / 255 ns | extracted | I |
+| bias ready after PD falls | ≤ 400 ns | 285 / 306 / 271 ns | extracted | K |
 | ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | I |
 | fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | I |
 | input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | I |
-| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 78.0 dB (ss, 70 °C) | schematic | I |
+| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 80.4 dB (ss, 70 °C) | schematic | K |
 
 ## Behavioural model
 
@@ -134,30 +134,30 @@ makes at the corner: a 14-clock transient of the whole analog core with DC level
 ramps at the input, a ladder deck with every comparator on its tap, and .noise runs of a
 unity-gain and a flip-around stage held in amplification. From these it takes each stage's
 gain, reference step, offset and settling time constant, the comparator thresholds and the
-sampling instant, which falls 0.875 ns after the middle of the CLK fall, input network
+sampling instant, which falls 0.874 ns after the middle of the CLK fall, input network
 included. It then converts the sndr_tt record's 64 samples from the same stimulus file
-(benches/sndr_stimulus.inc), without noise or random mismatch, and gives 49.63 dB against the
-transistors' 48.40 dB. A shift of 25 ps in the sampling instant moves this record between
+(benches/sndr_stimulus.inc), without noise or random mismatch, and gives 49.60 dB against the
+transistors' 48.70 dB. A shift of 25 ps in the sampling instant moves this record between
 about 48.4 and 50.6 dB, so the agreement depends on that measured instant.
 
 For ENOB, DNL and INL it adds one fixed draw of capacitor mismatch (the kit's cap_cmim
 matching, unit by unit) and comparator offset (the input pairs' threshold matching), and
 Gaussian noise. The noise is an estimate: kT/C of each stage's sampling capacitors plus the
-output noise of each stage kind from .noise in its amplification state, 569 µV rms referred to
+output noise of each stage kind from .noise in its amplification state, 565 µV rms referred to
 the input at tt (the plan's budget was 0.65 mV). ngspice has no periodic noise analysis, so a
 clocked circuit's noise can only be estimated this way.
 
-| Figure (model, tt, run I) | Value | Record |
+| Figure (model, tt, run K) | Value | Record |
 |---|---|---|
-| SNDR, sndr_tt record, no noise | 49.63 dB | 64 samples, 13 cycles |
-| SNDR at 9.84 MHz, with the noise estimate | 47.66 dB | 16,384 samples, bin 8,061, −1 dBFS |
+| SNDR, sndr_tt record, no noise | 49.60 dB | 64 samples, 13 cycles |
+| SNDR at 9.84 MHz, with the noise estimate | 47.67 dB | 16,384 samples, bin 8,061, −1 dBFS |
 | ENOB = (SINAD − 1.76)/6.02 | 7.63 bits | same |
-| largest DNL, end-point line | 0.22 LSB | sine histogram of 131,072 samples at 1.05 of full scale |
-| largest INL, end-point line | 0.30 LSB | same |
-| stage 1 gain, reference step | 0.9997, 249.8 mV | core run |
-| stage 2 gain, reference step | 0.9988, 124.7 mV | core run |
-| stages 3 to 6 gain | 1.981 to 2.000 | core run |
-| settling time constant, stages 1 to 6 | 1.7 to 3.0 ns | core run |
+| largest DNL, end-point line | 0.19 LSB | sine histogram of 131,072 samples at 1.05 of full scale |
+| largest INL, end-point line | 0.29 LSB | same |
+| stage 1 gain, reference step | 1.0000, 249.8 mV | core run |
+| stage 2 gain, reference step | 0.9987, 124.7 mV | core run |
+| stages 3 to 6 gain | 1.983 to 2.010 | core run |
+| settling time constant, stages 1 to 6 | 2.0 to 2.9 ns | core run |
 
 ENOB is taken with no correction to full scale, so an ideal 8-bit quantiser gives about 7.8
 bits on this record.
@@ -167,24 +167,24 @@ bits on this record.
 Each block group has its own supply in benches/power_split.sp, which holds the whole converter
 at tt with the sndr bench's sources and presets and the routed logic as kit cells, so that the
 logic's power is a transistor figure too. The figures are averages over clocks 4 to 12 of
-`signoff sim signoff/cocado.toml power_split --corner tt` on commit 84558d4, and the two halves
-of that window agree within 0.3 %.
+`signoff sim signoff/cocado.toml power_split --corner tt` on commit fc46fcd, and the two halves
+of that window agree within 0.5 %.
 
 | Block group | Supply | Power (µW) | Share |
 |---|---|---|---|
-| S1 (mdac_ug) | VDDA | 337.7 | 16.4 % |
-| S2 (mdac_ug) | VDDA | 342.3 | 16.6 % |
-| S3 to S6 (mdac_fa, 204.6 µW each) | VDDA | 818.3 | 39.8 % |
-| Clock generator | VDDA | 273.1 | 13.3 % |
-| Bias | VDDA | 199.8 | 9.7 % |
-| Ladder and reference | VDDA, REFP, REFN | 17.9 | 0.9 % |
-| Flash comparators and S6 dummy | VDDA | 17.2 | 0.8 % |
-| Logic (routed, kit cells) | VDDD | 50.2 | 2.4 % |
-| Total | | 2,056.5 | |
+| S1 (mdac_ug) | VDDA | 349.9 | 16.6 % |
+| S2 (mdac_ug) | VDDA | 354.6 | 16.8 % |
+| S3 to S6 (mdac_fa, 211.1 µW each) | VDDA | 844.4 | 40.1 % |
+| Clock generator | VDDA | 273.9 | 13.0 % |
+| Bias | VDDA | 199.8 | 9.5 % |
+| Ladder and reference | VDDA, REFP, REFN | 17.9 | 0.8 % |
+| Flash comparators and S6 dummy | VDDA | 17.3 | 0.8 % |
+| Logic (routed, kit cells) | VDDD | 50.5 | 2.4 % |
+| Total | | 2,108.2 | |
 
 The ladder's own VDDA draw (its PD switch drivers) is under 1 nW, so its line is the power
-delivered by the reference pins. The analog part alone comes to 2,006.2 µW, which agrees within
-0.5 % with the power row's 2.00 mW. The logic adds 50.2 µW, most of it in the clock tree and
+delivered by the reference pins. The analog part alone comes to 2,057.7 µW, which agrees within
+0.5 % with the power row's 2.05 mW. The logic adds 50.5 µW, most of it in the clock tree and
 the 43 flip-flops. The synthesised netlist without the flow's clock tree and port buffers drew
 35.9 µW in the same bench (commit c0789ea). The 10 µA into IBIAS (about 4.6 µW) is bench power
 and is counted in neither figure.
@@ -198,27 +198,27 @@ The converter is woken by PD as follows.
    this VALID can rise before the analog part has settled.
 2. PD falls. It may fall at any point of CLK, because the clock generator restarts only while
    CLK is low, so no phase is cut short.
-3. The bias lines settle within 1 % of their levels in less than 400 ns (227 to 290 ns over the
-   nine corner and temperature points, bias row, run I).
+3. The bias lines settle within 1 % of their levels in less than 400 ns (241 to 306 ns over the
+   nine corner and temperature points, bias row, run K).
 4. VALID rises after the 32nd rising CLK edge that follows PD falling.
 5. Every code from VALID on is within 2 LSB of the settled code, at every corner (wakeup row,
-   32 clocks at tt, ss and ff, run I).
+   32 clocks at tt, ss and ff, run K).
 
 The wake bench starts from the worst case the specification names: every CMFB capacitor and
 control node discharged and a DC input of +0.18 V differential. At tt the codes are already
 within 2 LSB of 174 from clock 7, so VALID sets the figure. The plot comes from
-`signoff sim signoff/cocado.toml wake --corner tt` on commit c0789ea, followed by
+`signoff sim signoff/cocado.toml wake --corner tt` on commit c671142, followed by
 `python3 scripts/plot_wake.py`.
 
 ![Wake-up at tt](plots/wake_tt.png)
 
-In power-down the converter draws 1.52 µA from both supplies at ff, 70 °C with CLK running, the
-routed logic included (pd row, run I). D and VALID are held low.
+In power-down the converter draws 1.54 µA from both supplies at ff, 70 °C with CLK running, the
+routed logic included (pd row, run K). D and VALID are held low.
 
 ## Area
 
 The five drawn blocks are placed from the kit's PCells by scripts in layout/, pass DRC and LVS
-in their own configurations, and their areas are signoff's CELL.area_um2 in run I.
+in their own configurations, and their areas are signoff's CELL.area_um2 in run K.
 
 | Block | Instances | Area each (µm²) | Width × height (µm) |
 |---|---|---|---|
@@ -234,21 +234,21 @@ follows.
 | Part | Area (µm²) | Method |
 |---|---|---|
 | Drawn blocks, as instantiated | 121,261 | the table above, mdac_ug twice |
-| S3 to S6 | 73,900 | 18,470 each, scaled from mdac_ug |
-| Flash | 6,800 | scaled from mdac_ug |
-| Logic | 14,956 | the routed block of the stock flow (122.3 µm square, 186 cells of 3,522 µm² and 454 fill cells), run I |
-| Top-level routing | 43,400 | 20 % of the blocks |
-| Total | 260,300 | estimate |
+| S3 to S6 | 73,800 | 18,450 each, scaled from mdac_ug |
+| Flash | 6,500 | scaled from mdac_ug |
+| Logic | 14,956 | the routed block of the stock flow (122.3 µm square, 186 cells of 3,522 µm² and 454 fill cells), run K |
+| Top-level routing | 43,300 | 20 % of the blocks |
+| Total | 259,800 | estimate |
 
 In mdac_ug the capacitor band on top takes 5,804 µm² and the MOSFET rows with their channels
 take 28,106 µm². We scaled the rows by gate-pitch content, the sum over every device of its
-fingers times (L + 0.6 µm), which is 378.1 µm in mdac_ug, 200.8 µm in mdac_fa and 30.4 µm in a
+fingers times (L + 0.6 µm), which is 393.6 µm in mdac_ug, 208.8 µm in mdac_fa and 30.4 µm in a
 comparator. The capacitor band was scaled by MIM area (861.8 µm² in mdac_ug, 525.7 µm² in
-mdac_fa). The same row scaling gives 14,500 µm² for the drawn clock generator (21,189 µm²) and
-12,900 µm² for the drawn bias (14,436 µm²), so it reads 10 to 30 % low on those blocks. The
+mdac_fa). The same row scaling gives 14,000 µm² for the drawn clock generator (21,189 µm²) and
+12,500 µm² for the drawn bias (14,436 µm²), so it reads 13 to 34 % low on those blocks. The
 routing allowance holds about 35 phase, bias and tap trunks of 600 µm along the stages at a 2 µm
-pitch. Only the logic's figure is a layout, and the scaling may read S3 to S6 and the flash 10
-to 30 % low.
+pitch. Only the logic's figure is a layout, and the scaling may read S3 to S6 and the flash 13
+to 34 % low.
 
 ![The five drawn blocks at one scale](plots/drawn_blocks.png)
 
@@ -256,8 +256,8 @@ to 30 % low.
 
 ## Curves
 
-The transistor spectrum of the sndr_tt record (48.40 dB SNDR, 57.28 dB SFDR) is below, from
-`make sndr` on a clean clone of commit 84558d4.
+The transistor spectrum of the sndr_tt record (48.70 dB SNDR, 57.32 dB SFDR) is below, from
+run K's sndr run at tt, the run that `make sndr` makes.
 
 ![Spectrum of the 64-code record at tt](plots/sndr_spectrum_tt.png)
 

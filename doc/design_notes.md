@@ -745,7 +745,9 @@ of 30 samples short (samples 2, 5, 9, 11 and 12), and booster_p 0.851 to 1.129 V
 0.66 V. The converter row sndr_woken_mismatch (bench sndr_wake: the wake bench's start with
 every CMFB node discharged and PD falling at 4.25 periods, then the sndr bench's sine, and the 64
 codes from the 40th clock after PD falls) gave 48.56 and 23.98 dB for its two draws on the same
-commit, with `signoff sim signoff/cocado.toml sndr_wake --corner tt`.
+commit, with `signoff sim signoff/cocado.toml sndr_wake --corner tt`. The drawn blocks are
+simulated from their extraction with each device's fingers merged, as in every bench, so a
+merged device takes one draw for all its fingers.
 
 Fix, the first attempt. Each booster's tail is now twice a sink: booster_n's tail six units
 (30 µA) with a two-unit set-point device (10 µA), booster_p's tail eight units (40 µA) with a
@@ -759,16 +761,24 @@ more output resistance than the short unit had. The six booster_n and two booste
 more, about 48 µW. layout/mdac_ug.py and layout/bias.py place the devices from the schematic, so
 the drawings follow: DRC and LVS are clean and both outlines are unchanged.
 
-With the fix, by `signoff sim` at the corners named: booster_start gives 1.114 to 1.172 V
-(booster_n) and 1.122 to 1.171 V (booster_p) over the 30 samples, and 1.036 / 1.044 V at ss and
-1.263 / 1.255 V at ff with nominal devices. sndr_wake gives 48.37 and 48.82 dB. The larger sinks
-load the fold nodes, and the least phase margin, S2's booster_n loop, fell from 64.09° to 61.28°
-at tt, 0 °C (60.18° at ss, 0 °C). The bias lines settle in 241 to 306 ns instead of 227 to
-290 ns, with the larger sink gates on VBBNS and VBBPS (bias deck's gate loads updated to the new
-sizes). The residue error is 0.130 to 0.156 % at tt and 0.158 to 0.194 % at ff, pd_current
-1.536 µA at ff, 70 °C.
+With the fix, in run K (`bash .ci/run` on a clean clone of commit c671142, every configuration
+SIGNOFF PASS): booster_start gives 1.114 to 1.172 V (booster_n) and 1.122 to 1.171 V
+(booster_p) over the 30 samples, and sndr_wake 48.37 and 48.82 dB. With nominal devices
+booster_start gives 1.036 / 1.044 V at ss and 1.263 / 1.255 V at ff (`signoff sim`, commit
+fc46fcd). The sinks' larger output resistance raises booster_n's gain by 3.3 dB and booster_p's by
+0.7 dB, and the OTA's DC gain from 83.9 to 87.2 dB at tt, 27 °C. The larger sinks load the fold nodes, and the
+least phase margin, S2's booster_n loop at every point, fell from 62.88° to 60.18° (ss, 0 °C).
+The bias lines settle in 241 to 306 ns instead of 227 to 290 ns, with the larger sink gates on
+VBBNS and VBBPS (the bias deck's gate loads take the new sizes). The residue error is 0.130 to
+0.194 % over the nine points (0.207 % before, at ff, 70 °C), sndr 48.70 / 46.63 / 47.85 dB at
+tt / ss / ff, power 2.05 mW and pd_current 1.54 µA. The presets of the whole-converter, residue,
+pm and model decks put VBBNS and VBBPS at their new levels, 70 to 150 mV from the old ones; on
+the same tree with the old presets sndr_tt was 48.82 dB, the 13-in-64 record's sensitivity to
+the start of a run.
 
-A sndr_wake draw simulates 107 clocks and took about 36 minutes of CPU on a machine on which the
-pm bench's typical run took 2.1 minutes, against 0.9 to 1.1 minutes in run I; scaled to run I,
-about 17 minutes a draw. Two draws keep the CI pass under its 200 core-minute gate, so the row
-holds two.
+A sndr_wake draw simulates 107 clocks and took 25.3 to 25.8 minutes of CPU in run K, whose
+machine ran run I's benches 1.2 to 1.9 times slower (sndr and wake about 1.5 times); at run I's
+speed that is about 17 minutes a draw, and the pass about 196 core-minutes, under the 200
+core-minute gate but over the aim of 170. Run K itself took 303.9 core-minutes, so `.ci/run`
+failed there on its CPU gate alone. Two draws are the fewest that make a spread, and each costs
+more than one of the plan's whole-converter ceilings; signoff/pending lists the CPU.
