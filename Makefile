@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC := rtl/cocado_logic.sv
 
-.PHONY: all packages model logic logic-bench logic-gates netlist flow flow-bench layout layout-plot extract test check sndr crossed count clean
+.PHONY: all packages model logic logic-bench logic-gates netlist flow flow-bench layout layout-plot extract test check sndr crossed count clean mismatch
 .SECONDARY:
 
 all: packages logic netlist flow extract
@@ -145,6 +145,11 @@ sndr: packages logic extract
 	signoff sim signoff/cocado.toml sndr --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/cocado.sim.sndr/spec/sndr/tt/sndr_spectrum.png doc/plots/sndr_spectrum_tt.png
+
+# the whole converter with every device's mismatch, woken by PD, outside the CI pass (its two
+# draws would take the pass over its CPU gate)
+mismatch: packages logic extract
+	signoff run signoff/mismatch.toml
 
 # the model at typical, its spectrum, DNL and INL and the stage-1 residue transfer in doc/plots
 MODEL_RUN := build/signoff/cocado.sim.model/spec/model/tt
