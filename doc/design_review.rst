@@ -208,9 +208,9 @@ device mismatch.
      - ladder row tap_error at every corner and temperature, extracted; benches/ladder_kick.sp
        by hand
    * - 23
-     - With mismatch a booster could hold its OTA's cascodes off after a wake-up: 18.8 dB
-       SNDR at tt.
+     - With mismatch a booster could hold its OTA's cascodes off after a wake-up (18.8 dB
+       SNDR).
      - serious
-     - Each booster's tail is twice a sink; sinks are larger, matched units.
+     - Booster tails are twice a sink; sinks are larger, matched units.
      - rows booster_n_recovery and booster_p_recovery (30 samples), sndr_woken_mismatch
-       (2 draws), tt
+       (2 draws, by hand), tt

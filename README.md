@@ -64,7 +64,7 @@ is taken from the worst of them.
 | model_inl (own row) | ≤ 1 LSB | 0.29 LSB at tt, noise estimated | 0.71 LSB | model | K, met |
 | booster_n_recovery (own row, 30 mismatch samples) | ≥ 0.5 V | 1.114 to 1.172 V at tt | 0.614 V | bias extracted, booster schematic | K, met |
 | booster_p_recovery (own row, 30 mismatch samples) | ≥ 0.66 V | 1.122 to 1.171 V at tt | 0.462 V | bias extracted, booster schematic | K, met |
-| sndr_woken_mismatch (own row, 2 mismatch draws) | ≥ 45 dB | 48.37 / 48.82 dB at tt (draws 1 and 2) | 3.37 dB | mixed | K, met |
+| sndr_woken_mismatch (own row, 2 mismatch draws, signoff/mismatch.toml, by hand) | ≥ 45 dB | 48.37 / 48.82 dB at tt (draws 1 and 2) | 3.37 dB | mixed | K and L, met; outside CI, in signoff/pending |
 | sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB at tt | -6.64 dB | mixed | K, unmet, gates nothing, in signoff/pending |
 | clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | K, met |
 | clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | K, met |
@@ -91,7 +91,10 @@ sources have collapsed towards the rail, as they do in a wake-up, drives the cas
 whatever the sinks' mismatch (design notes, section on boosters that held a stage collapsed).
 The rows booster_n_recovery and booster_p_recovery hold this over 30 fixed-seed mismatch
 samples, and sndr_woken_mismatch holds the SNDR limit at typical for a converter with every
-device drawn from the kit's mismatch models, woken by PD. The 13-in-64 record moves by up to
+device drawn from the kit's mismatch models, woken by PD, in two draws. That row ran in run K's
+cocado.toml and now has a configuration of its own, signoff/mismatch.toml, which `make mismatch`
+runs and CI does not, because its two draws would take the CI pass over its CPU gate (table under
+Budgets); run L is `make mismatch` on commit a3ed97e, with the same figures as run K. The 13-in-64 record moves by up to
 1.5 dB when its sample instants move by 0.1 ns (the plan), so the SNDR figures move by a few
 tenths of a dB with any change that shifts the start of a run. doc/plots/sndr_spectrum_tt.png is
 the spectrum of run K's sndr_tt record (48.70 dB), the run that `make sndr` makes.
@@ -99,8 +102,9 @@ the spectrum of run K's sndr_tt record (48.70 dB), the run that `make sndr` make
 Every locked row, goal and part of the specification is met or built in run K, and every
 configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still lists what is short of
 its aim: the stretch row sndr_40msps, which gates nothing, the CPU of the whole-converter runs and
-of the planted model fault against the plan's ceilings, and the routed logic's share of the
-power-down current against the 0.8 µA that design review row 15 budgets for it.
+of the planted model fault against the plan's ceilings, the routed logic's share of the
+power-down current against the 0.8 µA that design review row 15 budgets for it, and the row
+sndr_woken_mismatch, which runs by hand outside CI.
 
 ### Behavioural model
 
@@ -242,7 +246,7 @@ took 1.4 times and that of cocado.toml 1.7 to 1.8 times as long on the same circ
 | sndr (74.5 clocks) | 3 | 22.9 to 23.0 min | 14.3 to 14.9 min | 12 min |
 | sndr40 | 1 | 20.6 min | 13.8 min | 12 min |
 | wake (55 clocks) | 3 | 13.1 to 13.6 min | 8.8 to 9.1 min | 10 min |
-| sndr_wake (107 clocks, every device with a mismatch draw) | 2 | 25.3 to 25.8 min | | none; a whole-converter run, as sndr |
+| sndr_wake (107 clocks, every device with a mismatch draw), in run K only; now `make mismatch` | 2 | 25.3 to 25.8 min | | none; a whole-converter run, as sndr |
 | residue (18 clocks), cocado.toml | 9 | 6.4 to 7.3 min | 3.7 to 4.0 min | 4 min |
 | residue, mdac_ug.toml | 3 | 5.2 to 5.5 min | 3.7 to 3.8 min | 4 min |
 | pm | 9 | 1.5 to 2.1 min | 0.9 to 1.1 min | 2 min |
@@ -267,11 +271,14 @@ The whole-converter runs are over the plan's ceiling of 12 minutes, and signoff/
 Four attempts at the sndr runs' CPU are recorded in doc/design_notes.md (trtol = 15, trtol = 10
 and the trapezoidal rule, each of which stopped an ss run with "timestep too small", and a 5 ns
 step ceiling in place of the 1 ns one, which saved nothing), so they stay at trtol = 7 with a
-1 ns ceiling. The two sndr_wake draws that the row sndr_woken_mismatch holds add 51 core-minutes
-in run K. Scaled by the sndr and wake runs' ratio between the two runs (about 1.5), they would
-have added about 34 core-minutes to run I's 161.3, about 196 in all, under the gate of 200 but
-over the aim of 170 on a quiet machine. On the machine of run K the pass took 303.9, and
-`bash .ci/run` failed on its CPU gate alone. The planted model fault reruns the whole model
+1 ns ceiling. The two sndr_wake draws of the row sndr_woken_mismatch added 51 core-minutes to
+run K. Scaled by the sndr and wake runs' ratio between the two runs (about 1.5) they come to
+about 34, which would take run I's 161.3 to about 196, and the landing machines have taken 1.04
+to 1.19 times run I's wall time, so the pass would cross its gate of 200. signoff needs two
+samples or more for a mismatch row, so the row keeps its two draws in signoff/mismatch.toml, run
+by hand (`make mismatch`), and signoff/pending says so. Without it the pass comes to about 162
+core-minutes at run I's speed. On the machine of run K the pass took 303.9, and `bash .ci/run`
+failed on its CPU gate alone. The planted model fault reruns the whole model
 bench, so it takes the bench's time, over the plan's 3-minute ceiling for a fault. `bash .ci/run`
 prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
 
@@ -326,9 +333,16 @@ The logic through the stock flow, and its timing and route figures:
 
     make flow flow-bench
 
-The tests (the scripts' unit tests, then `signoff run` whole on each configuration in signoff/):
+The tests (the scripts' unit tests, then `signoff run` whole on each configuration in signoff/
+but mismatch.toml):
 
     make check
+
+The whole converter at tt with every device's mismatch, woken by PD, in two fixed-seed draws
+(signoff/mismatch.toml, row sndr_woken_mismatch, about 17 core-minutes a draw at run I's speed),
+outside CI:
+
+    make mismatch
 
 The block benches at the crossed corners (fast devices at 1.08 V and at 1.32 V, slow devices
 with best-case passives), outside CI:

@@ -79,7 +79,7 @@ Every figure below comes from ngspice on transistors unless the From column says
 The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
 S6 dummy), so its figures are extracted throughout.
 Run K is `bash .ci/run` on a clean clone of commit c671142, which runs `signoff run` on every
-configuration and ended SIGNOFF PASS for each.
+configuration and ended SIGNOFF PASS for each. Run L is `make mismatch` on commit a3ed97e.
 In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
 S2, clock generator, bias, ladder, S6 dummy) are simulated from their extraction and S3 to S6
 and the flash from their schematics. Figures at several corners or temperatures are listed in
@@ -104,7 +104,7 @@ that order.
 | model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | K |
 | model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | K |
 | model_inl (own row) | ≤ 1 LSB | 0.29 LSB | tt | model, noise estimated | K |
-| SNDR with mismatch, woken by PD (own row sndr_woken_mismatch) | ≥ 45 dB | 48.37 / 48.82 dB, two fixed-seed draws of every device | tt | mixed | K |
+| SNDR with mismatch, woken by PD (own row sndr_woken_mismatch, by hand) | ≥ 45 dB | 48.37 / 48.82 dB, two fixed-seed draws of every device | tt | mixed | K, L |
 | booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | K |
 | sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB, not met | tt | mixed | K |
 

@@ -778,7 +778,9 @@ the start of a run.
 
 A sndr_wake draw simulates 107 clocks and took 25.3 to 25.8 minutes of CPU in run K, whose
 machine ran run I's benches 1.2 to 1.9 times slower (sndr and wake about 1.5 times); at run I's
-speed that is about 17 minutes a draw, and the pass about 196 core-minutes, under the 200
-core-minute gate but over the aim of 170. Run K itself took 303.9 core-minutes, so `.ci/run`
-failed there on its CPU gate alone. Two draws are the fewest that make a spread, and each costs
-more than one of the plan's whole-converter ceilings; signoff/pending lists the CPU.
+speed that is about 17 minutes a draw, and the pass with two draws about 196 core-minutes. The
+landing machines have taken 1.04 to 1.19 times run I's wall time, so that pass would cross its
+200 core-minute gate, and signoff needs two samples or more for a mismatch row. The row
+therefore moved with its two draws to signoff/mismatch.toml, which `make mismatch` runs by hand
+and CI does not (run L, commit a3ed97e), and signoff/pending lists it. Run K itself took 303.9
+core-minutes, so `.ci/run` failed there on its CPU gate alone.
