@@ -37,7 +37,11 @@ which ran `signoff run` on all six configurations and ended SIGNOFF PASS for eve
 (clockgen, bias, ladder, fa_dummy, mdac_ug and cocado) in 3,839 s of wall time. Its CPU
 sum, 303.9 core-minutes, is over the pass's gate of 200, and `.ci/run` failed on that
 alone: this machine ran the benches that were there in run I 1.2 to 1.9 times slower than run I's
-did (table under Budgets). Run I, the same pass on a clean clone of commit 32ee8dc before the
+did (table under Budgets). Run M, the same pass on a clean clone of commit 5bc87b2, in which
+sndr_woken_mismatch has moved to a configuration of its own outside CI, gave every figure of run K
+again and SIGNOFF PASS for all six configurations in 3,227 s, and failed on its CPU gate alone at
+257.2 core-minutes (run L's two draws shared the machine for its first 33 minutes). Run I, the
+same pass on a clean clone of commit 32ee8dc before the
 boosters' current budget changed, ended SIGNOFF PASS in 2,078 s and 161.3 core-minutes. The
 figures of a row with several corners or temperatures are listed in that order, and the margin
 is taken from the worst of them.

@@ -782,5 +782,7 @@ speed that is about 17 minutes a draw, and the pass with two draws about 196 cor
 landing machines have taken 1.04 to 1.19 times run I's wall time, so that pass would cross its
 200 core-minute gate, and signoff needs two samples or more for a mismatch row. The row
 therefore moved with its two draws to signoff/mismatch.toml, which `make mismatch` runs by hand
-and CI does not (run L, commit a3ed97e), and signoff/pending lists it. Run K itself took 303.9
-core-minutes, so `.ci/run` failed there on its CPU gate alone.
+and CI does not (run L, commit a3ed97e, 48.37 and 48.82 dB again), and signoff/pending lists
+it. Run K took 303.9 core-minutes and run M (commit 5bc87b2, without the row) 257.2 on the same
+machine, so `.ci/run` failed there on its CPU gate alone; both ended SIGNOFF PASS for every
+configuration with the same figures.
