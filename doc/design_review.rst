@@ -6,8 +6,8 @@ fault that they showed with a concrete case, the fix taken into the plan, and th
 that covers it now. Rows 10 and 11 come from a second reading of the plan and the
 specification, rows 12 to 15 from a review of the gain-boosted OTA that replaced the first
 cut's telescopic one, rows 16 to 22 from a review of the plan to draw the clock generator,
-bias, ladder and dummy after stage 1 was drawn, and row 23 from a whole-converter run with
-device mismatch.
+bias, ladder and dummy after stage 1 was drawn, row 23 from a whole-converter run with
+device mismatch, and row 24 from a latch-up check of every part of the drawn stage's Activ.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,11 @@ device mismatch.
      - Booster tails are twice a sink; sinks are larger, matched units.
      - rows booster_n_recovery and booster_p_recovery (30 samples), sndr_woken_mismatch
        (2 draws, by hand), tt
+   * - 24
+     - The middle of booster_p's tail in stage 1 (one 35 µm slice) lay 22.5 µm from a
+       substrate tie, past LU.b's 20 µm; the kit's DRC deck flags only an N+ region wholly
+       out of reach, so signoff's DRC passed.
+     - serious
+     - The tail is drawn as two slices with a tie between them.
+     - layout/rows.py stops the drawing on any slice with a part more than 19 µm from a tie
+       in its row (every drawn block, at each `make layout`)

@@ -191,11 +191,13 @@ def main():
     drawing = Drawing("mdac_ug", devices, mirror, STATIC, FAST, ("sump", "sumn"))
 
     # comparators, power-down inverter and booster_p's tail, NMOS
+    # booster_p's tail (8 fingers of 4 um, 35 um as one slice) is drawn as two slices with a
+    # tie between them, so that no part of it is more than 20 um from a tie (LU.b).
     comparator_n = ["XMsn2", "XMsn1", "XMrn1", "XMrn2", "XMnx", "XMny",
                     "XMinp", "XMrefn", "XMinn", "XMrefp", "XMtail", "XMtailr"]
     cmfb_p = ["XF/XSrtp", "XF/XSrbp", "XF/XSstp", "XF/XSsbp"]
     cmfb_n = ["XF/XSrtn", "XF/XSrbn", "XF/XSstn", "XF/XSsbn"]
-    drawing.row("nmos", ["tap"] + slices("XCh/", comparator_n) + [("XBP/XMtail", None), ("XF/XMpdn", None)]
+    drawing.row("nmos", ["tap"] + slices("XCh/", comparator_n) + [("XBP/XMtail", 4), ("XBP/XMtail", 4), ("XF/XMpdn", None)]
                 + slices("XCl/", comparator_n[::-1]) + ["tap"])
 
     # comparators, PMOS

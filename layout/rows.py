@@ -99,12 +99,30 @@ def nm(micron):
     return int(round(micron * 200)) * 5
 
 
+def farthest_from_tie(slices, taps):
+    """slices: (name, left, right); taps: (left, right), in um along a row. Gives the slice with
+    the point farthest from its nearest tap, and that distance. A point's farthest place inside a
+    slice is one of its ends or the middle of a gap between two taps."""
+    if not taps:
+        raise ValueError("a row with devices has no tie")
+    worst = (None, -1.0)
+    for name, left, right in slices:
+        points = [left, right] + [(a[1] + b[0]) / 2 for a, b in zip(sorted(taps), sorted(taps)[1:])
+                                  if left < (a[1] + b[0]) / 2 < right]
+        far = max(min(max(tap_left - point, point - tap_right, 0.0) for tap_left, tap_right in taps)
+                  for point in points)
+        if far > worst[1]:
+            worst = (name, far)
+    return worst
+
+
 class Drawing:
     TRACK = 0.66      # Metal3 track pitch
     TRUNK = 0.80      # Metal4 trunk pitch
     DROP = 0.24       # Metal2 drop width
     GAP = 0.70        # space between devices in a row
-    TAP_EVERY = 14.0  # latch-up: no device more than 20 um from a tie
+    TAP_EVERY = 14.0  # a tie after this much of a row; a wider slice is split by its script
+    TIE_REACH = 19.0  # LU.a, LU.b: every part of an Activ within 20 um of its well's tie
     QUIET_SPACE = 8.0 # Metal4 clearance beside a quiet trunk
     RESISTOR_GAP = 1.0  # between resistor bodies
 
@@ -194,7 +212,20 @@ class Drawing:
             count = int(round((fingers or device["ng"]) * fold))
             items.append(((name, count, device["w"] / device["ng"] / fold), x))
             x += self.slice_width(entry) + self.GAP + (0.4 if row["kind"] == "pmos" else 0.0)
+        self.tie_reach(items)
         return items, x - self.GAP
+
+    def tie_reach(self, items):
+        """Stops the drawing if any part of a slice is more than TIE_REACH from the row's ties,
+        counted along the row only; the ties of the rows above and below are left out, to be
+        safe."""
+        taps = [(x, x + 1.0) for item, x in items if item == "tap"]
+        slices = [(item[0], x, x + self.slice_width((item[0], item[1])))
+                  for item, x in items if item != "tap"]
+        name, far = farthest_from_tie(slices, taps)
+        if far > self.TIE_REACH:
+            raise RuntimeError("%s: part of it is %.1f um from a tie in its row; split it"
+                               % (name, far))
 
     def place_rows(self, width, y):
         for index, row in enumerate(self.rows):

@@ -170,7 +170,12 @@ metal. `make layout` writes build/gds/ (never committed).
 | ladder | one row of 34 rppd units: R1, a dummy, the 30 equal inner segments, a dummy, R32 (the end segments shorter by the PD switches' resistance) and the rsil VCM link; PD switches below, decoupling capacitors above |
 | fa_dummy | switches in two mirrored rows, each side's eight 12.5 fF units as one 2 × 4 block |
 
-Every row has its ties close enough for the kit's latch-up rules (LU.a, LU.b), which DRC checks. The picture
+Every part of every Activ lies within the 20 µm of the kit's latch-up rules (LU.a, LU.b) of a
+tie in its own row: layout/rows.py puts a tie in wherever the next device would end more than
+14 µm past the last one, and stops the drawing if any part of a slice is more than 19 µm from a
+tie along its row, counting no tie of another row. The kit's DRC deck, which signoff runs, flags
+only an N+ region with no part within 20 µm of a tie, so it does not show a long slice whose
+middle is out of reach. The picture
 doc/plots/drawn_blocks.png shows the five blocks side by side at one scale (`make layout-plot`).
 
 Magic extracts every finger as a device, and scripts/merge_fingers.py merges each device's

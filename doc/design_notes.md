@@ -427,6 +427,13 @@ latch-up errors (LU.a, LU.b), with devices up to 35 µm from a tie. A tie now go
 next device would end more than 14 µm from the last one, counted from both ends of a row toward
 its middle so that a mirrored row stays mirrored. LVS matched on the first run.
 
+That rule alone leaves the middle of a slice longer than 14 µm out of reach, and the kit's DRC
+deck does not show it: its LU.b flags only an N+ region with no part within 20 µm of a tie.
+booster_p's tail in the comparator row, 8 fingers of 4 µm in one 35 µm slice, had its middle
+22.5 µm from the nearest tie. The row drawer now stops on any slice with a part more than 19 µm
+from a tie in its own row, and that tail is drawn as two slices of 4 fingers with a tie between
+them. The residue bench of signoff/mdac_ug.toml at tt gives 0.136 % on the new extraction.
+
 `signoff extract` refused to run while signoff/mdac_ug.toml named the merged netlist that it is
 about to produce. The path is a [vars] entry, which `make extract` empties. The merge script
 then stopped at the dummies' capacitors, which Magic keeps with both plates on VSS, and now
