@@ -31,57 +31,58 @@ Every block that the stage-1 residue bench holds is drawn and simulated from its
 S2 and S6. Stages 3 to 6 and the flash are still schematic, so a whole-converter figure is
 *mixed*: the drawn blocks extracted, the rest schematic. The logic rows are Icarus runs and the
 flow rows OpenROAD on the routed logic, and the model rows come from the behavioural model fed by
-its own block runs at tt. Run K is `bash .ci/run` with an empty HOME on a clean clone of commit
-c671142 (2026-12-21, 8 cores, nothing else of ours on the machine but one wake run for a plot),
-which ran `signoff run` on all six configurations and ended SIGNOFF PASS for every one of them
-(clockgen, bias, ladder, fa_dummy, mdac_ug and cocado) in 3,839 s of wall time. Its CPU
-sum, 303.9 core-minutes, is over the pass's gate of 200, and `.ci/run` failed on that
-alone: this machine ran the benches that were there in run I 1.2 to 1.9 times slower than run I's
-did (table under Budgets). Run M, the same pass on a clean clone of commit 5bc87b2, in which
-sndr_woken_mismatch has moved to a configuration of its own outside CI, gave every figure of run K
-again and SIGNOFF PASS for all six configurations in 3,227 s, and failed on its CPU gate alone at
-257.2 core-minutes (run L's two draws shared the machine for its first 33 minutes). Run I, the
-same pass on a clean clone of commit 32ee8dc before the
-boosters' current budget changed, ended SIGNOFF PASS in 2,078 s and 161.3 core-minutes. The
+its own block runs at tt. Run N is `bash .ci/run` with an empty HOME on a clean clone of commit
+3690708 (2026-12-24, 8 cores, nothing else of ours on the machine), which ran `signoff run` on
+all six configurations and ended SIGNOFF PASS for every one of them (clockgen, bias, ladder,
+fa_dummy, mdac_ug and cocado) in 2,915 s of wall time. Its CPU sum, 248.4 core-minutes, is over
+the pass's gate of 200, and `.ci/run` failed on that alone: this machine runs the benches that
+were there in run I 1.2 to 1.9 times slower than run I did (table under Budgets, from run K).
+Run N differs from run M by stage 1's drawing alone: booster_p's tail is drawn as two slices with
+a tie between them (under Drawn blocks). Run K, the same pass on a clean clone of commit c671142
+with the row sndr_woken_mismatch still in it, ended SIGNOFF PASS for all six in 3,839 s and
+303.9 core-minutes, and run M, on commit 5bc87b2 without that row, in 3,227 s and 257.2
+core-minutes; both failed on the CPU gate alone. Run I, the same pass on a clean clone of commit
+32ee8dc before the boosters' current budget changed, ended SIGNOFF PASS in 2,078 s and 161.3
+core-minutes. The
 figures of a row with several corners or temperatures are listed in that order, and the margin
 is taken from the worst of them.
 
 | Row | Limit | Figure | Margin | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.130 / 0.137 / 0.156 %; ss 0.153 / 0.153 / 0.170 %; ff 0.158 / 0.168 / 0.194 % (0/27/70 °C) | 0.056 % (ff, 70 °C) | extracted | K, met |
-| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.137 %, ss 0.153 %, ff 0.194 % (each corner's own temperature) | 0.056 % (ff) | extracted | K, met |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 61.28 / 62.03 / 63.52°; ss 60.18 / 61.02 / 62.47°; ff 62.37 / 63.22 / 65.12° | 5.18° (ss, 0 °C) | mixed | K, met |
-| sndr_tt | ≥ 45 dB | 48.70 dB | 3.70 dB | mixed | K, met |
-| sndr | ≥ 43 dB | 48.70 / 46.63 / 47.85 dB | 3.63 dB (ss) | mixed | K, met |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | mixed | K, met |
-| pd_current | ≤ 2 µA | 1.54 µA at ff, 70 °C, routed logic as kit cells | 0.46 µA | mixed | K, met |
-| power | ≤ 5 mW | 2.05 mW at tt | 2.95 mW | mixed | K, met |
-| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | K, met |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | K, met |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | K, met |
-| flow_setup_slack | ≥ 0 ns | 4.61 ns, slow Liberty, 5 % derate | 4.61 ns | routed logic | K, met |
-| flow_hold_slack | ≥ 0 ns | 0.126 ns, fast Liberty, 5 % derate | 0.126 ns | routed logic | K, met |
-| flow_violations | 0 | 0 | | routed logic | K, met |
-| model_sndr (stretch, no limit) and goal model_agreement_db | ≤ 1.5 dB from sndr_tt | 49.60 dB at tt, 0.90 dB from sndr_tt | 0.60 dB | model | K, met |
-| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits at tt, noise estimated | 0.33 bits | model | K, met |
-| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB at tt, noise estimated | 0.31 LSB | model | K, met |
-| model_inl (own row) | ≤ 1 LSB | 0.29 LSB at tt, noise estimated | 0.71 LSB | model | K, met |
-| booster_n_recovery (own row, 30 mismatch samples) | ≥ 0.5 V | 1.114 to 1.172 V at tt | 0.614 V | bias extracted, booster schematic | K, met |
-| booster_p_recovery (own row, 30 mismatch samples) | ≥ 0.66 V | 1.122 to 1.171 V at tt | 0.462 V | bias extracted, booster schematic | K, met |
-| sndr_woken_mismatch (own row, 2 mismatch draws, signoff/mismatch.toml, by hand) | ≥ 45 dB | 48.37 / 48.82 dB at tt (draws 1 and 2) | 3.37 dB | mixed | K and L, met; outside CI, in signoff/pending |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB at tt | -6.64 dB | mixed | K, unmet, gates nothing, in signoff/pending |
-| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | K, met |
-| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | K, met |
-| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | K, met |
-| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | K, met |
-| bias ready (bias's own configuration) | ≤ 400 ns | tt 257 / 267 / 285; ss 279 / 289 / 306; ff 241 / 251 / 271 ns | 94 ns (ss, 70 °C) | extracted | K, met |
-| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | K, met |
-| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | K, met |
-| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | K, met |
-| ota_gain (own row) | ≥ 66 dB | least 80.4 dB (ss, 70 °C), table below | 14.4 dB | schematic | K, met |
-| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 87.2 dB at tt, 27 °C | 21.2 dB | schematic | K, met |
-| ota_gain_swing (own row) | ≥ 60 dB | least 74.1 dB (ss, 70 °C) | 14.1 dB | schematic | K, met |
-| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.8 dB (ss, 70 °C) | 8.8 dB | schematic | K, met |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.129 / 0.136 / 0.155 %; ss 0.153 / 0.153 / 0.171 %; ff 0.157 / 0.167 / 0.194 % (0/27/70 °C) | 0.056 % (ff, 70 °C) | extracted | N, met |
+| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.136 %, ss 0.153 %, ff 0.194 % (each corner's own temperature) | 0.056 % (ff) | extracted | N, met |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 61.28 / 62.03 / 63.52°; ss 60.18 / 61.02 / 62.47°; ff 62.37 / 63.22 / 65.12° | 5.18° (ss, 0 °C) | mixed | N, met |
+| sndr_tt | ≥ 45 dB | 48.77 dB | 3.77 dB | mixed | N, met |
+| sndr | ≥ 43 dB | 48.77 / 46.92 / 47.85 dB | 3.92 dB (ss) | mixed | N, met |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | mixed | N, met |
+| pd_current | ≤ 2 µA | 1.54 µA at ff, 70 °C, routed logic as kit cells | 0.46 µA | mixed | N, met |
+| power | ≤ 5 mW | 2.05 mW at tt | 2.95 mW | mixed | N, met |
+| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | N, met |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | N, met |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | N, met |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns, slow Liberty, 5 % derate | 4.61 ns | routed logic | N, met |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns, fast Liberty, 5 % derate | 0.126 ns | routed logic | N, met |
+| flow_violations | 0 | 0 | | routed logic | N, met |
+| model_sndr (stretch, no limit) and goal model_agreement_db | ≤ 1.5 dB from sndr_tt | 49.60 dB at tt, 0.83 dB from sndr_tt | 0.67 dB | model | N, met |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits at tt, noise estimated | 0.33 bits | model | N, met |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB at tt, noise estimated | 0.31 LSB | model | N, met |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB at tt, noise estimated | 0.70 LSB | model | N, met |
+| booster_n_recovery (own row, 30 mismatch samples) | ≥ 0.5 V | 1.114 to 1.172 V at tt | 0.614 V | bias extracted, booster schematic | N, met |
+| booster_p_recovery (own row, 30 mismatch samples) | ≥ 0.66 V | 1.122 to 1.171 V at tt | 0.462 V | bias extracted, booster schematic | N, met |
+| sndr_woken_mismatch (own row, 2 mismatch draws, signoff/mismatch.toml, by hand) | ≥ 45 dB | 47.84 / 47.39 dB at tt (draws 1 and 2) | 2.39 dB | mixed | O, met (48.37 / 48.82 dB in runs K and L on stage 1's earlier drawing); outside CI, in signoff/pending |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB at tt | -6.64 dB | mixed | N, unmet, gates nothing, in signoff/pending |
+| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | N, met |
+| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | N, met |
+| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | N, met |
+| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | N, met |
+| bias ready (bias's own configuration) | ≤ 400 ns | tt 257 / 267 / 285; ss 279 / 289 / 306; ff 241 / 251 / 271 ns | 94 ns (ss, 70 °C) | extracted | N, met |
+| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | N, met |
+| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | N, met |
+| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | N, met |
+| ota_gain (own row) | ≥ 66 dB | least 80.4 dB (ss, 70 °C), table below | 14.4 dB | schematic | N, met |
+| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 87.2 dB at tt, 27 °C | 21.2 dB | schematic | N, met |
+| ota_gain_swing (own row) | ≥ 60 dB | least 74.1 dB (ss, 70 °C) | 14.1 dB | schematic | N, met |
+| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.8 dB (ss, 70 °C) | 8.8 dB | schematic | N, met |
 
 The pm bench opens 28 loops at each point: every stage's differential and common-mode loop and
 every booster's differential and common-mode loop. Its least margin is S2's booster_n
@@ -98,12 +99,14 @@ samples, and sndr_woken_mismatch holds the SNDR limit at typical for a converter
 device drawn from the kit's mismatch models, woken by PD, in two draws. That row ran in run K's
 cocado.toml and now has a configuration of its own, signoff/mismatch.toml, which `make mismatch`
 runs and CI does not, because its two draws would take the CI pass over its CPU gate (table under
-Budgets); run L is `make mismatch` on commit a3ed97e, with the same figures as run K. The 13-in-64 record moves by up to
+Budgets); run L is `make mismatch` on commit a3ed97e, with the same figures as run K, and run O
+`make mismatch` on commit 3690708, run N's design (47.84 and 47.39 dB, SIGNOFF PASS, 22 minutes of
+wall time and 43 core-minutes). The 13-in-64 record moves by up to
 1.5 dB when its sample instants move by 0.1 ns (the plan), so the SNDR figures move by a few
 tenths of a dB with any change that shifts the start of a run. doc/plots/sndr_spectrum_tt.png is
-the spectrum of run K's sndr_tt record (48.70 dB), the run that `make sndr` makes.
+the spectrum of run N's sndr_tt record (48.77 dB), the run that `make sndr` makes.
 
-Every locked row, goal and part of the specification is met or built in run K, and every
+Every locked row, goal and part of the specification is met or built in run N, and every
 configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still lists what is short of
 its aim: the stretch row sndr_40msps, which gates nothing, the CPU of the whole-converter runs and
 of the planted model fault against the plan's ceilings, the routed logic's share of the
@@ -123,20 +126,20 @@ mismatch, and adds one fixed draw of capacitor mismatch (the kit's cap_cmim matc
 unit), comparator offset and the noise estimate for ENOB, DNL and INL. Its noise is an estimate:
 kT/C of the sampling capacitors plus each stage kind's output noise from .noise, 565 µV rms at the
 input at tt. The record moves between about 48.4 and 50.6 dB when the sampling instant (0.874 ns
-after the middle of the CLK fall) moves by ±25 ps, so the 0.90 dB of agreement rests on that
+after the middle of the CLK fall) moves by ±25 ps, so the 0.83 dB of agreement rests on that
 measured instant. Its parameters hold at tt only (design notes), where every model row is set.
 The planted fault fa_cf_unit_left_out (one Cf unit left out of mdac_fa's P side) takes model_dnl
-from 0.19 to 1.00 LSB (missing codes), run K.
+from 0.19 to 1.00 LSB (missing codes), run N.
 
-| Model figure at tt, run K | Value |
+| Model figure at tt, run N | Value |
 |---|---|
-| SNDR of the sndr_tt record, no noise | 49.60 dB (transistors 48.70 dB) |
+| SNDR of the sndr_tt record, no noise | 49.60 dB (transistors 48.77 dB) |
 | SINAD and ENOB at 9.84 MHz, −1 dBFS, 16,384 samples, noise estimated | 47.67 dB, 7.63 bits |
-| largest DNL and INL, sine histogram of 131,072 samples, end-point line | 0.19 LSB, 0.29 LSB |
+| largest DNL and INL, sine histogram of 131,072 samples, end-point line | 0.19 LSB, 0.30 LSB |
 | sampling delay after the middle of the CLK fall | 0.874 ns |
-| stage 1 and 2 gain | 1.0000, 0.9987 |
+| stage 1 and 2 gain | 1.0000, 0.9986 |
 | stage 3 to 6 gain | 1.983, 1.998, 1.989, 2.010 |
-| settling time constants, stages 1 to 6 | 2.35, 2.03, 2.94, 2.53, 2.77, 2.07 ns |
+| settling time constants, stages 1 to 6 | 2.34, 1.66, 2.98, 2.53, 2.77, 2.07 ns |
 
 ### Logic and flow
 
@@ -148,7 +151,7 @@ on PD's path into the synchroniser, and the data paths have 15.62 ns. At 25 ns (
 slow corner keeps 3.12 ns. The pd bench simulates the routed netlist with its clock tree, port
 buffers and fill as kit cells (`make netlist`). The planted fault even_sums_on_rising_edge
 (even stages' partial sums on the rising edge of CLKD) gives 546 failures in the logic's bench,
-run K.
+run N.
 
 ### Drawn blocks
 
@@ -198,7 +201,7 @@ mismatch (sigma) for one 50 fF unit.
 
 | Block | Area (signoff's CELL.area_um2) | Wiring (CELL.wiring_fF) | DRC, LVS |
 |---|---|---|---|
-| mdac_ug | 33,910 µm² | 2,072 fF | 0 errors, 172 devices match |
+| mdac_ug | 33,910 µm² | 2,076 fF | 0 errors, 172 devices match |
 | clockgen | 21,189 µm² | 1,047 fF | 0 errors, 134 devices match |
 | bias | 14,436 µm² | 616 fF | 0 errors, 90 devices match |
 | ladder | 16,086 µm² | 206 fF | 0 errors, 45 devices match |
@@ -206,7 +209,7 @@ mismatch (sigma) for one 50 fF unit.
 | the five | 87,351 µm² | | |
 
 DRC is the kit's KLayout deck and LVS is Magic and netgen, both run by signoff, in each block's
-own configuration and in signoff/mdac_ug.toml (run K). The planted
+own configuration and in signoff/mdac_ug.toml (run N). The planted
 layout fault tests/faults/c2_unit_on_c1_plate.patch puts one C2 unit's bottom plate on C1a's net,
 and LVS of signoff/mdac_ug.toml catches it.
 
@@ -238,7 +241,7 @@ reaches the edge of triode at the end of the swing, which the gain at swing alre
 | Logic, routed by the stock flow on sg13g2_stdcell | 186 cells (43 flip-flops) of 3,522 µm² and 454 fill cells in a 122.3 µm square block of 14,956 µm² (126 cells and 3,028 µm² synthesised alone), run K |
 | Latency | the code of a sample taken at a CLK fall is on D after the fourth rising CLKD edge that follows |
 | VALID | high after the 32nd clock after PD falls |
-| Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run K; about 0.26 mm² estimated for the whole macro (datasheet) |
+| Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run N; about 0.26 mm² estimated for the whole macro (datasheet) |
 | Power by block | datasheet, from the hand-run bench power_split at tt on commit fc46fcd (logic 50.5 µW as routed kit cells, not part of the power row's d_cosim logic) |
 
 CPU of each run in runs K and I. Every ngspice run is one thread, at most eight ran at once on
@@ -286,8 +289,9 @@ about 34, which would take run I's 161.3 to about 196, and the landing machines 
 to 1.19 times run I's wall time, so the pass would cross its gate of 200. signoff needs two
 samples or more for a mismatch row, so the row keeps its two draws in signoff/mismatch.toml, run
 by hand (`make mismatch`), and signoff/pending says so. Without it the pass comes to about 162
-core-minutes at run I's speed. On the machine of run K the pass took 303.9, and `bash .ci/run`
-failed on its CPU gate alone. The planted model fault reruns the whole model
+core-minutes at run I's speed. On this machine the pass took 303.9 core-minutes in run K, 257.2
+in run M and 248.4 (48.6 minutes of wall time) in run N, and `bash .ci/run` failed on its CPU
+gate alone each time. The planted model fault reruns the whole model
 bench, so it takes the bench's time, over the plan's 3-minute ceiling for a fault. `bash .ci/run`
 prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
 
@@ -318,10 +322,10 @@ clean clone of commit 84558d4 it took 13 min 13 s, almost all of it one ngspice 
     bash .ci/run
 
 installs the apt packages make, rsync and patch and the Python packages, then runs `make check`:
-the unit tests (195 in about 33 s), the logic's flow, and `signoff run` whole on each
+the unit tests (201 in about 28 s), the logic's flow, and `signoff run` whole on each
 configuration (clockgen, bias, ladder, fa_dummy, mdac_ug and cocado). Each configuration prints
 its checks and ends with its verdict, and the run ends with signoff/pending, the wall time and
-the CPU of every run. Run K took 64.0 minutes and 303.9 core-minutes: every configuration ended
+the CPU of every run. Run N took 48.6 minutes and 248.4 core-minutes: every configuration ended
 SIGNOFF PASS, and the pass failed on its CPU gate (table under Budgets). It must be run as root
 (apt-get). On two cores at run I's speed we expect about 100 minutes, which has not been tried.
 

@@ -78,8 +78,10 @@ taken at CLK fall n. CLKD is CLK gated by PD inside the clock generator and is n
 Every figure below comes from ngspice on transistors unless the From column says otherwise.
 The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
 S6 dummy), so its figures are extracted throughout.
-Run K is `bash .ci/run` on a clean clone of commit c671142, which runs `signoff run` on every
-configuration and ended SIGNOFF PASS for each. Run L is `make mismatch` on commit a3ed97e.
+Run N is `bash .ci/run` on a clean clone of commit 3690708, which runs `signoff run` on every
+configuration and ended SIGNOFF PASS for each. Run K is the same pass on commit c671142, with
+stage 1's earlier drawing and the row sndr_woken_mismatch still in it, and runs L and O are
+`make mismatch` on commits a3ed97e and 3690708.
 In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
 S2, clock generator, bias, ladder, S6 dummy) are simulated from their extraction and S3 to S6
 and the flash from their schematics. Figures at several corners or temperatures are listed in
@@ -87,26 +89,26 @@ that order.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.130 / 0.137 / 0.156 %, ss 0.153 / 0.153 / 0.170 %, ff 0.158 / 0.168 / 0.194 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | K |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 60.18° | ss, 0 °C (all nine points run) | mixed | K |
-| sndr_tt | ≥ 45 dB | 48.70 dB | tt | mixed | K |
-| sndr | ≥ 43 dB | 48.70 / 46.63 / 47.85 dB | tt / ss / ff | mixed | K |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | K |
-| pd_current | ≤ 2 µA | 1.54 µA (routed logic) | ff, 70 °C | mixed | K |
-| power | ≤ 5 mW | 2.05 mW | tt | mixed | K |
-| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | K |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | K |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | K |
-| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | K |
-| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | K |
-| flow_violations | 0 | 0 | | routed logic (OpenROAD) | K |
-| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.60 dB, 0.90 dB from sndr_tt | tt | model | K |
-| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | K |
-| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | K |
-| model_inl (own row) | ≤ 1 LSB | 0.29 LSB | tt | model, noise estimated | K |
-| SNDR with mismatch, woken by PD (own row sndr_woken_mismatch, by hand) | ≥ 45 dB | 48.37 / 48.82 dB, two fixed-seed draws of every device | tt | mixed | K, L |
-| booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | K |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB, not met | tt | mixed | K |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.129 / 0.136 / 0.155 %, ss 0.153 / 0.153 / 0.171 %, ff 0.157 / 0.167 / 0.194 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | N |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 60.18° | ss, 0 °C (all nine points run) | mixed | N |
+| sndr_tt | ≥ 45 dB | 48.77 dB | tt | mixed | N |
+| sndr | ≥ 43 dB | 48.77 / 46.92 / 47.85 dB | tt / ss / ff | mixed | N |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | N |
+| pd_current | ≤ 2 µA | 1.54 µA (routed logic) | ff, 70 °C | mixed | N |
+| power | ≤ 5 mW | 2.05 mW | tt | mixed | N |
+| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | N |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | N |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | N |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | N |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | N |
+| flow_violations | 0 | 0 | | routed logic (OpenROAD) | N |
+| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.60 dB, 0.83 dB from sndr_tt | tt | model | N |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | N |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | N |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | N |
+| SNDR with mismatch, woken by PD (own row sndr_woken_mismatch, by hand) | ≥ 45 dB | 47.84 / 47.39 dB, two fixed-seed draws of every device | tt | mixed | O |
+| booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | N |
+| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB, not met | tt | mixed | N |
 
 The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
 logic runs in ngspice's d_cosim there and draws nothing from VDDD, so that row holds no logic
@@ -117,15 +119,15 @@ configuration.
 
 | Row | Limit | Figure (tt / ss / ff, worst temperature) | From | Run |
 |---|---|---|---|---|
-| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | I |
-| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | I |
-| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | I |
-| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | I |
-| bias ready after PD falls | ≤ 400 ns | 285 / 306 / 271 ns | extracted | K |
-| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | I |
-| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | I |
-| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | I |
-| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 80.4 dB (ss, 70 °C) | schematic | K |
+| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | N |
+| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | N |
+| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | N |
+| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | N |
+| bias ready after PD falls | ≤ 400 ns | 285 / 306 / 271 ns | extracted | N |
+| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | N |
+| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | N |
+| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | N |
+| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 80.4 dB (ss, 70 °C) | schematic | N |
 
 ## Behavioural model
 
@@ -137,7 +139,7 @@ gain, reference step, offset and settling time constant, the comparator threshol
 sampling instant, which falls 0.874 ns after the middle of the CLK fall, input network
 included. It then converts the sndr_tt record's 64 samples from the same stimulus file
 (benches/sndr_stimulus.inc), without noise or random mismatch, and gives 49.60 dB against the
-transistors' 48.70 dB. A shift of 25 ps in the sampling instant moves this record between
+transistors' 48.77 dB. A shift of 25 ps in the sampling instant moves this record between
 about 48.4 and 50.6 dB, so the agreement depends on that measured instant.
 
 For ENOB, DNL and INL it adds one fixed draw of capacitor mismatch (the kit's cap_cmim
@@ -147,17 +149,17 @@ output noise of each stage kind from .noise in its amplification state, 565 µV 
 the input at tt (the plan's budget was 0.65 mV). ngspice has no periodic noise analysis, so a
 clocked circuit's noise can only be estimated this way.
 
-| Figure (model, tt, run K) | Value | Record |
+| Figure (model, tt, run N) | Value | Record |
 |---|---|---|
 | SNDR, sndr_tt record, no noise | 49.60 dB | 64 samples, 13 cycles |
 | SNDR at 9.84 MHz, with the noise estimate | 47.67 dB | 16,384 samples, bin 8,061, −1 dBFS |
 | ENOB = (SINAD − 1.76)/6.02 | 7.63 bits | same |
 | largest DNL, end-point line | 0.19 LSB | sine histogram of 131,072 samples at 1.05 of full scale |
-| largest INL, end-point line | 0.29 LSB | same |
+| largest INL, end-point line | 0.30 LSB | same |
 | stage 1 gain, reference step | 1.0000, 249.8 mV | core run |
-| stage 2 gain, reference step | 0.9987, 124.7 mV | core run |
+| stage 2 gain, reference step | 0.9986, 124.7 mV | core run |
 | stages 3 to 6 gain | 1.983 to 2.010 | core run |
-| settling time constant, stages 1 to 6 | 2.0 to 2.9 ns | core run |
+| settling time constant, stages 1 to 6 | 1.7 to 3.0 ns | core run |
 
 ENOB is taken with no correction to full scale, so an ideal 8-bit quantiser gives about 7.8
 bits on this record.
@@ -199,10 +201,10 @@ The converter is woken by PD as follows.
 2. PD falls. It may fall at any point of CLK, because the clock generator restarts only while
    CLK is low, so no phase is cut short.
 3. The bias lines settle within 1 % of their levels in less than 400 ns (241 to 306 ns over the
-   nine corner and temperature points, bias row, run K).
+   nine corner and temperature points, bias row, run N).
 4. VALID rises after the 32nd rising CLK edge that follows PD falling.
 5. Every code from VALID on is within 2 LSB of the settled code, at every corner (wakeup row,
-   32 clocks at tt, ss and ff, run K).
+   32 clocks at tt, ss and ff, run N).
 
 The wake bench starts from the worst case the specification names: every CMFB capacitor and
 control node discharged and a DC input of +0.18 V differential. At tt the codes are already
@@ -213,12 +215,12 @@ within 2 LSB of 174 from clock 7, so VALID sets the figure. The plot comes from
 ![Wake-up at tt](plots/wake_tt.png)
 
 In power-down the converter draws 1.54 µA from both supplies at ff, 70 °C with CLK running, the
-routed logic included (pd row, run K). D and VALID are held low.
+routed logic included (pd row, run N). D and VALID are held low.
 
 ## Area
 
 The five drawn blocks are placed from the kit's PCells by scripts in layout/, pass DRC and LVS
-in their own configurations, and their areas are signoff's CELL.area_um2 in run K.
+in their own configurations, and their areas are signoff's CELL.area_um2 in run N.
 
 | Block | Instances | Area each (µm²) | Width × height (µm) |
 |---|---|---|---|
@@ -236,7 +238,7 @@ follows.
 | Drawn blocks, as instantiated | 121,261 | the table above, mdac_ug twice |
 | S3 to S6 | 73,800 | 18,450 each, scaled from mdac_ug |
 | Flash | 6,500 | scaled from mdac_ug |
-| Logic | 14,956 | the routed block of the stock flow (122.3 µm square, 186 cells of 3,522 µm² and 454 fill cells), run K |
+| Logic | 14,956 | the routed block of the stock flow (122.3 µm square, 186 cells of 3,522 µm² and 454 fill cells), run N |
 | Top-level routing | 43,300 | 20 % of the blocks |
 | Total | 259,800 | estimate |
 
@@ -256,13 +258,13 @@ to 34 % low.
 
 ## Curves
 
-The transistor spectrum of the sndr_tt record (48.70 dB SNDR, 57.32 dB SFDR) is below, from
-run K's sndr run at tt, the run that `make sndr` makes.
+The transistor spectrum of the sndr_tt record (48.77 dB SNDR, 58.40 dB SFDR) is below, from
+run N's sndr run at tt, the run that `make sndr` makes.
 
 ![Spectrum of the 64-code record at tt](plots/sndr_spectrum_tt.png)
 
 The model's long spectrum at 9.84 MHz, with the noise estimate and one mismatch draw, and its
-DNL and INL from the sine histogram (`make model`):
+DNL and INL from the sine histogram (`make model`; these are run N's model run at tt):
 
 ![Model spectrum at 9.84 MHz](plots/model_spectrum.png)
 

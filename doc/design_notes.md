@@ -432,7 +432,12 @@ deck does not show it: its LU.b flags only an N+ region with no part within 20 �
 booster_p's tail in the comparator row, 8 fingers of 4 µm in one 35 µm slice, had its middle
 22.5 µm from the nearest tie. The row drawer now stops on any slice with a part more than 19 µm
 from a tie in its own row, and that tail is drawn as two slices of 4 fingers with a tie between
-them. The residue bench of signoff/mdac_ug.toml at tt gives 0.136 % on the new extraction.
+them. The residue row of signoff/mdac_ug.toml gives 0.136, 0.153 and 0.194 % at tt, ss and ff on
+the new extraction (run N), against 0.137, 0.153 and 0.194 % in run K, and the two draws of
+sndr_woken_mismatch give 47.84 and 47.39 dB (run O) against 48.37 and 48.82 dB (runs K and L).
+A by-hand KLayout measurement of every part of each N+ Activ in the p-well and P+ Activ in an
+n-well against its ties (not committed, not in CI) finds none beyond 20 µm in the five drawn
+blocks of commit 3690708.
 
 `signoff extract` refused to run while signoff/mdac_ug.toml named the merged netlist that it is
 about to produce. The path is a [vars] entry, which `make extract` empties. The merge script
