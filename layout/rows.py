@@ -101,8 +101,8 @@ def nm(micron):
 
 def farthest_from_tie(slices, taps):
     """slices: (name, left, right); taps: (left, right), in um along a row. Gives the slice with
-    the point farthest from its nearest tap, and that distance. A point's farthest place inside a
-    slice is one of its ends or the middle of a gap between two taps."""
+    the point farthest from its nearest tap, and that distance. A slice's farthest point is one of
+    its ends or the middle of a gap between two taps."""
     if not taps:
         raise ValueError("a row with devices has no tie")
     worst = (None, -1.0)
