@@ -105,10 +105,11 @@ def farthest_from_tie(slices, taps):
     its ends or the middle of a gap between two taps."""
     if not taps:
         raise ValueError("a row with devices has no tie")
+    taps = sorted(taps)
+    gaps = [(a[1] + b[0]) / 2 for a, b in zip(taps, taps[1:])]
     worst = (None, -1.0)
     for name, left, right in slices:
-        points = [left, right] + [(a[1] + b[0]) / 2 for a, b in zip(sorted(taps), sorted(taps)[1:])
-                                  if left < (a[1] + b[0]) / 2 < right]
+        points = [left, right] + [middle for middle in gaps if left < middle < right]
         far = max(min(max(tap_left - point, point - tap_right, 0.0) for tap_left, tap_right in taps)
                   for point in points)
         if far > worst[1]:
@@ -212,7 +213,6 @@ class Drawing:
             count = int(round((fingers or device["ng"]) * fold))
             items.append(((name, count, device["w"] / device["ng"] / fold), x))
             x += self.slice_width(entry) + self.GAP + (0.4 if row["kind"] == "pmos" else 0.0)
-        self.tie_reach(items)
         return items, x - self.GAP
 
     def tie_reach(self, items):
@@ -230,6 +230,7 @@ class Drawing:
     def place_rows(self, width, y):
         for index, row in enumerate(self.rows):
             items, length = self.layout_row(row)
+            self.tie_reach(items)
             row["items"], row["x0"] = items, (width - length) / 2
             gate_nets, height = [], 1.0
             strip_count = {}
