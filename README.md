@@ -38,7 +38,10 @@ fa_dummy, mdac_ug and cocado) in 2,915 s of wall time. Its CPU sum, 248.4 core-m
 the pass's gate of 200, and `.ci/run` failed on that alone: this machine runs the benches that
 were there in run I 1.2 to 1.9 times slower than run I did (table under Budgets, from run K).
 Run N differs from run M by stage 1's drawing alone: booster_p's tail is drawn as two slices with
-a tie between them (under Drawn blocks). Run K, the same pass on a clean clone of commit c671142
+a tie between them (under Drawn blocks). Run P, the same pass on a clean clone of commit e7b5617
+(the same drawings, documents and the row drawer's tidied guard), gave every figure of run N
+again and SIGNOFF PASS for all six in 2,892 s, and failed on its CPU gate alone at 243.8
+core-minutes. Run K, the same pass on a clean clone of commit c671142
 with the row sndr_woken_mismatch still in it, ended SIGNOFF PASS for all six in 3,839 s and
 303.9 core-minutes, and run M, on commit 5bc87b2 without that row, in 3,227 s and 257.2
 core-minutes; both failed on the CPU gate alone. Run I, the same pass on a clean clone of commit
@@ -290,8 +293,8 @@ to 1.19 times run I's wall time, so the pass would cross its gate of 200. signof
 samples or more for a mismatch row, so the row keeps its two draws in signoff/mismatch.toml, run
 by hand (`make mismatch`), and signoff/pending says so. Without it the pass comes to about 162
 core-minutes at run I's speed. On this machine the pass took 303.9 core-minutes in run K, 257.2
-in run M and 248.4 (48.6 minutes of wall time) in run N, and `bash .ci/run` failed on its CPU
-gate alone each time. The planted model fault reruns the whole model
+in run M, 248.4 (48.6 minutes of wall time) in run N and 243.8 in run P, and `bash .ci/run`
+failed on its CPU gate alone each time. The planted model fault reruns the whole model
 bench, so it takes the bench's time, over the plan's 3-minute ceiling for a fault. `bash .ci/run`
 prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
 
