@@ -143,8 +143,10 @@ Xdummy o2p o2n vcmi p1 p1b p1e p1eb vdda 0 fa_dummy
 save v(p1e) v(p2e) v(inp) v(inn) v(refp) v(refn) v(o1p) v(o1n) v(dh1) v(dl1)
 + v(xs1.sump) v(xs1.sumn)
 let tstop = 18*period
-* KLU took 9 % less CPU than the default solver at tt, 27 C, with the same levels to 1 uV
-option klu
+* KLU took 9 % less CPU than the default solver at tt, 27 C, with the same levels to 1 uV.
+* The trapezoidal rule takes a quarter fewer iterations than gear and lands nearer a
+* reltol = 1e-5 run (0.1371 against 0.1379 %, gear 0.1361 %, tt, 27 C).
+option klu method=trap
 tran 0.5n $&tstop uic
 
 * raw time points, so that the script reads the residue just before the switches kick it

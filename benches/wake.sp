@@ -33,12 +33,13 @@ Xadc inp inn refp refn ibias clk pd d0 d1 d2 d3 d4 d5 d6 d7 valid vdda vddd 0 co
 .control
 save v(clk) v(pd) v(inp) v(inn) v(refp) v(refn)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(valid)
-let tstop = 55.2*period
+let tstop = 50.2*period
 * The run starts from the preset nodes (uic), because the operating point that follows the
 * first event pass of the XSPICE bridges fails to converge.
 * CPU: the XSPICE bridges cut trtol to 1 unless xtrtol restores it, reltol = 1e-3 halves the
-* time points again, and KLU factors the matrix in a third of the default solver's time.
-option reltol=1e-3 xtrtol=10 klu
+* time points again, KLU factors the matrix in a third of the default solver's time, and the
+* trapezoidal rule takes a third fewer iterations than gear.
+option reltol=1e-3 xtrtol=10 klu method=trap
 tran 1n $&tstop uic
 
 linearize v(clk) v(pd) v(valid) v(inp) v(inn) v(refp) v(refn)

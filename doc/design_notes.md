@@ -256,12 +256,18 @@ trtol = 15, until that stopped an ss run (see "Transient step control" below).
 
 ## Solver error of the SNDR record
 
-One sndr run at tt was repeated outside CI at reltol = 1e-4 (KLU, trtol = 7), against the
-reltol = 1e-3 that the sndr, sndr40 and wake benches use. It took 29.2 minutes of one core
-(192,312 iterations). One code of the 64 moved by one LSB (sample 34, 75 against 74), SNDR
-stayed at 48.79 dB (48.792 against 48.791) and SFDR moved from 58.13 to 56.64 dB, because the
-largest spur is made of a few codes. The CI figure therefore carries about 0.01 dB of solver
-error in SNDR and about 1.5 dB in SFDR, which no row judges.
+The sndr runs at tt and ff were repeated outside CI at reltol = 1e-4 (gear, KLU, trtol = 7),
+against the reltol = 1e-3 that the sndr, sndr40 and wake benches use. Each took about 37 minutes
+of one core with seven other runs on the machine (210,085 and 205,539 iterations). Against these
+records the reltol = 1e-3 runs of the same commit moved one to three codes of the 64 by one LSB:
+
+| Record | reltol = 1e-4, gear | reltol = 1e-3, gear | reltol = 1e-3, trapezoidal |
+|---|---|---|---|
+| tt: SNDR, codes moved | 48.58 dB | 48.77 dB, 2 codes | 48.43 dB, 3 codes |
+| ff: SNDR, codes moved | 48.52 dB | 47.85 dB, 3 codes | 49.19 dB, 1 code |
+
+A 64-code record has few codes near each threshold, so one code moves SNDR by up to 0.7 dB. The
+CI figures therefore carry up to about 0.7 dB of solver error in SNDR, whichever rule is used.
 
 ## Residue read inside the switches' kick
 
@@ -356,17 +362,36 @@ the strobes gated in PD and the cell ports as they were. The clockgen bench now 
 ## Transient step control
 
 With trtol = 15 the ss sndr run stopped at 82.6 ns with "timestep too small" once the new clock
-generator was in. Full sndr runs outside CI, one core each with five other runs on the machine,
-gave at tt 799 s with trtol = 7 (96,380 iterations), 722 s with trtol = 10 (86,211) and 511 s
-with trtol = 10 and method = trap (58,419), all with the same 64 codes. At ss, on the design before the
-strobe fix, trtol = 10 moved one code of 64 by one LSB (42.35 against 42.13 dB at trtol = 7). The trapezoidal rule stopped the ss run at 1.5 µs with "timestep too
-small" after singular matrices at a polysilicon resistor's internal node in the clock
-generator, so it is not used. The whole-converter benches then ran with trtol = 10, until the flash strobe
-FS was added: run D (`signoff run` of commit 1fabc57) lost its ss sndr run to "timestep too
-small" 3.9 ns after the start, and 3-clock cuts of that run passed the start with trtol = 7 and
-8 but not 10. The sndr and sndr40 benches are back at trtol = 7, while wake, which starts in PD,
-ran at trtol = 10 at every corner in runs B and C and keeps it. The record now ends at 74.5
-clocks, because the logic's latency fell by one clock.
+generator was in. At ss, on the design before the strobe fix, trtol = 10 moved one code of 64 by
+one LSB (42.35 against 42.13 dB at trtol = 7). Once the flash strobe FS was added, run D
+(`signoff run` of commit 1fabc57) lost its ss sndr run to "timestep too small" 3.9 ns after the
+start, and 3-clock cuts of that run passed the start with trtol = 7 and 8 but not 10. The sndr
+and sndr40 benches therefore stay at trtol = 7, while wake, which starts in PD, ran at trtol = 10
+at every corner in runs B and C and keeps it. The record ends at 74.5 clocks, because the
+logic's latency fell by one clock.
+
+On the clock generator of that time the trapezoidal rule stopped an ss sndr run at 1.5 µs with
+"timestep too small" after singular matrices at a polysilicon resistor's internal node. On the
+drawn clock generator it runs through at every corner, and gear's damping is not needed. The
+residue, sndr, sndr40 and wake benches use it. These runs were made outside CI on the decks of
+run P, with seven to eleven runs on the machine at once:
+
+| Bench | gear iterations | trapezoidal iterations | Figure, gear (run P) | Figure, trapezoidal |
+|---|---|---|---|---|
+| residue, tt, 27 °C | 50,448 | 37,891 | 0.1361 % | 0.1371 % (0.1379 % at reltol = 1e-5) |
+| residue, ss, 0 °C / ff, 70 °C / ss, 70 °C | | 38,031 / 36,994 / 36,065 | 0.1525 / 0.1937 / 0.1714 % | 0.1555 / 0.1954 / 0.1768 % |
+| residue, tt 0 and 70 °C, ss 27 °C, ff 0 and 27 °C | | 36,871 to 38,952 | | ran through |
+| sndr, tt / ss / ff | not counted whole; a 12-clock cut at tt took 14,710 | 62,932 / 61,065 / 61,874 | 48.77 / 46.92 / 47.85 dB | 48.43 / 46.74 / 49.19 dB |
+| sndr40, tt | | 57,030 | 33.36 dB | 32.91 dB |
+| wake, tt / ss / ff | | 35,495 / 37,006 / 36,045 | 32 clocks | 32 clocks |
+
+The residue bench lands nearer a reltol = 1e-5 run with the trapezoidal rule than with gear, and
+every residue figure rises by 0.001 to 0.005 %. The SNDR records stay within the solver error of
+the section above. The model bench's stage run keeps gear: with the trapezoidal rule at
+reltol = 1e-3 it fitted S2's time constant at 2.07 ns, against 1.66 ns with gear and 1.69 ns at
+reltol = 1e-4, and the model's DNL rose from 0.19 to 0.24 LSB. The wake bench also ends at 50.2
+clocks, which holds the 45 clocks after PD that its script reads (46 with one spare), in place
+of 51.
 
 ## Crossed corners
 
