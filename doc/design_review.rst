@@ -181,8 +181,10 @@ device mismatch, and row 24 from a latch-up check of every part of the drawn sta
      - serious
      - The planted booster fault runs ota_ac at one point (own row ota_gain_typical) instead
        of nine, the clock generator's row uses a short deck, and the pm bench's operating
-       point was fixed at its cause instead of with the sparse solver. Every run has a line
-       in the README's CPU table.
+       point was fixed at its cause instead of with the sparse solver. The residue, sndr,
+       sndr40 and wake benches integrate with the trapezoidal rule, which takes a quarter to a
+       third fewer iterations than gear (165.8 core-minutes in the README's run Q, against
+       243.8 with gear on the same machine). Every run has a line in the README's CPU table.
      - .ci/run's CPU sum and the README's CPU table
    * - 20
      - The dummy's capacitance band seemed to be twice its definition (not confirmed). The on

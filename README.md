@@ -31,61 +31,61 @@ Every block that the stage-1 residue bench holds is drawn and simulated from its
 S2 and S6. Stages 3 to 6 and the flash are still schematic, so a whole-converter figure is
 *mixed*: the drawn blocks extracted, the rest schematic. The logic rows are Icarus runs and the
 flow rows OpenROAD on the routed logic, and the model rows come from the behavioural model fed by
-its own block runs at tt. Run N is `bash .ci/run` with an empty HOME on a clean clone of commit
-3690708 (2026-12-24, 8 cores, nothing else of ours on the machine), which ran `signoff run` on
+its own block runs at tt. Run Q is `bash .ci/run` with an empty HOME on a clean clone of commit
+1693d57 (2026-12-24, 8 cores, nothing else of ours on the machine), which ran `signoff run` on
 all six configurations and ended SIGNOFF PASS for every one of them (clockgen, bias, ladder,
-fa_dummy, mdac_ug and cocado) in 2,915 s of wall time. Its CPU sum, 248.4 core-minutes, is over
-the pass's gate of 200, and `.ci/run` failed on that alone: this machine runs the benches that
-were there in run I 1.2 to 1.9 times slower than run I did (table under Budgets, from run K).
-Run N differs from run M by stage 1's drawing alone: booster_p's tail is drawn as two slices with
-a tie between them (under Drawn blocks). Run P, the same pass on a clean clone of commit e7b5617
-(the same drawings, documents and the row drawer's tidied guard), gave every figure of run N
-again and SIGNOFF PASS for all six in 2,892 s, and failed on its CPU gate alone at 243.8
-core-minutes. Run K, the same pass on a clean clone of commit c671142
-with the row sndr_woken_mismatch still in it, ended SIGNOFF PASS for all six in 3,839 s and
-303.9 core-minutes, and run M, on commit 5bc87b2 without that row, in 3,227 s and 257.2
-core-minutes; both failed on the CPU gate alone. Run I, the same pass on a clean clone of commit
-32ee8dc before the boosters' current budget changed, ended SIGNOFF PASS in 2,078 s and 161.3
-core-minutes. The
+fa_dummy, mdac_ug and cocado) in 2,056 s of wall time and 165.8 core-minutes, under the pass's
+gate of 200, so `.ci/run` passed. Run Q differs from run P by the benches alone: the residue,
+sndr, sndr40 and wake benches integrate with the trapezoidal rule instead of gear, and the wake
+run ends at 50.2 clocks instead of 55.2 (design notes, section on transient step control).
+Run N, the same pass on a clean clone of commit 3690708 with gear in every bench, ended SIGNOFF
+PASS for all six in 2,915 s, and run P, on commit e7b5617 with the same circuits and benches,
+gave every figure of run N in 2,892 s; both failed on the CPU gate alone, at 248.4 and 243.8
+core-minutes. Run Q gave run N's figures again in every row but residue, sndr, sndr_tt,
+power and sndr_40msps. Run K, the same pass on a
+clean clone of commit c671142 with the row sndr_woken_mismatch still in it, ended SIGNOFF PASS
+for all six in 3,839 s and 303.9 core-minutes, and failed on the CPU gate alone. Run I, the same
+pass on a clean clone of commit 32ee8dc before the boosters' current budget changed, ended
+SIGNOFF PASS in 2,078 s and 161.3 core-minutes. The
 figures of a row with several corners or temperatures are listed in that order, and the margin
 is taken from the worst of them.
 
 | Row | Limit | Figure | Margin | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.129 / 0.136 / 0.155 %; ss 0.153 / 0.153 / 0.171 %; ff 0.157 / 0.167 / 0.194 % (0/27/70 °C) | 0.056 % (ff, 70 °C) | extracted | N, met |
-| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.136 %, ss 0.153 %, ff 0.194 % (each corner's own temperature) | 0.056 % (ff) | extracted | N, met |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 61.28 / 62.03 / 63.52°; ss 60.18 / 61.02 / 62.47°; ff 62.37 / 63.22 / 65.12° | 5.18° (ss, 0 °C) | mixed | N, met |
-| sndr_tt | ≥ 45 dB | 48.77 dB | 3.77 dB | mixed | N, met |
-| sndr | ≥ 43 dB | 48.77 / 46.92 / 47.85 dB | 3.92 dB (ss) | mixed | N, met |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | mixed | N, met |
-| pd_current | ≤ 2 µA | 1.54 µA at ff, 70 °C, routed logic as kit cells | 0.46 µA | mixed | N, met |
-| power | ≤ 5 mW | 2.05 mW at tt | 2.95 mW | mixed | N, met |
-| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | N, met |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | N, met |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | N, met |
-| flow_setup_slack | ≥ 0 ns | 4.61 ns, slow Liberty, 5 % derate | 4.61 ns | routed logic | N, met |
-| flow_hold_slack | ≥ 0 ns | 0.126 ns, fast Liberty, 5 % derate | 0.126 ns | routed logic | N, met |
-| flow_violations | 0 | 0 | | routed logic | N, met |
-| model_sndr (stretch, no limit) and goal model_agreement_db | ≤ 1.5 dB from sndr_tt | 49.60 dB at tt, 0.83 dB from sndr_tt | 0.67 dB | model | N, met |
-| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits at tt, noise estimated | 0.33 bits | model | N, met |
-| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB at tt, noise estimated | 0.31 LSB | model | N, met |
-| model_inl (own row) | ≤ 1 LSB | 0.30 LSB at tt, noise estimated | 0.70 LSB | model | N, met |
-| booster_n_recovery (own row, 30 mismatch samples) | ≥ 0.5 V | 1.114 to 1.172 V at tt | 0.614 V | bias extracted, booster schematic | N, met |
-| booster_p_recovery (own row, 30 mismatch samples) | ≥ 0.66 V | 1.122 to 1.171 V at tt | 0.462 V | bias extracted, booster schematic | N, met |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.130 / 0.137 / 0.157 %; ss 0.156 / 0.156 / 0.177 %; ff 0.159 / 0.169 / 0.195 % (0/27/70 °C) | 0.055 % (ff, 70 °C) | extracted | Q, met |
+| residue of signoff/mdac_ug.toml (the drawn stage's own row) | ≤ 0.25 % | tt 0.137 %, ss 0.156 %, ff 0.195 % (each corner's own temperature) | 0.055 % (ff) | extracted | Q, met |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | tt 61.28 / 62.03 / 63.52°; ss 60.18 / 61.02 / 62.47°; ff 62.37 / 63.22 / 65.12° | 5.18° (ss, 0 °C) | mixed | Q, met |
+| sndr_tt | ≥ 45 dB | 48.43 dB | 3.43 dB | mixed | Q, met |
+| sndr | ≥ 43 dB | 48.43 / 46.74 / 49.19 dB | 3.74 dB (ss) | mixed | Q, met |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | 8 clocks | mixed | Q, met |
+| pd_current | ≤ 2 µA | 1.54 µA at ff, 70 °C, routed logic as kit cells | 0.46 µA | mixed | Q, met |
+| power | ≤ 5 mW | 2.05 mW at tt | 2.95 mW | mixed | Q, met |
+| comparator_offset (sigma of 30) | ≤ 6 mV | 3.84 mV at tt | 2.16 mV | schematic | Q, met |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV at tt | 23.4 mV | schematic | Q, met |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | Q, met |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns, slow Liberty, 5 % derate | 4.61 ns | routed logic | Q, met |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns, fast Liberty, 5 % derate | 0.126 ns | routed logic | Q, met |
+| flow_violations | 0 | 0 | | routed logic | Q, met |
+| model_sndr (stretch, no limit) and goal model_agreement_db | ≤ 1.5 dB from sndr_tt | 49.60 dB at tt, 1.16 dB from sndr_tt | 0.34 dB | model | Q, met |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits at tt, noise estimated | 0.33 bits | model | Q, met |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB at tt, noise estimated | 0.31 LSB | model | Q, met |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB at tt, noise estimated | 0.70 LSB | model | Q, met |
+| booster_n_recovery (own row, 30 mismatch samples) | ≥ 0.5 V | 1.114 to 1.172 V at tt | 0.614 V | bias extracted, booster schematic | Q, met |
+| booster_p_recovery (own row, 30 mismatch samples) | ≥ 0.66 V | 1.122 to 1.171 V at tt | 0.462 V | bias extracted, booster schematic | Q, met |
 | sndr_woken_mismatch (own row, 2 mismatch draws, signoff/mismatch.toml, by hand) | ≥ 45 dB | 47.84 / 47.39 dB at tt (draws 1 and 2) | 2.39 dB | mixed | O, met (48.37 / 48.82 dB in runs K and L on stage 1's earlier drawing); outside CI, in signoff/pending |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB at tt | -6.64 dB | mixed | N, unmet, gates nothing, in signoff/pending |
-| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | N, met |
-| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | N, met |
-| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | N, met |
-| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | N, met |
-| bias ready (bias's own configuration) | ≤ 400 ns | tt 257 / 267 / 285; ss 279 / 289 / 306; ff 241 / 251 / 271 ns | 94 ns (ss, 70 °C) | extracted | N, met |
-| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | N, met |
-| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | N, met |
-| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | N, met |
-| ota_gain (own row) | ≥ 66 dB | least 80.4 dB (ss, 70 °C), table below | 14.4 dB | schematic | N, met |
-| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 87.2 dB at tt, 27 °C | 21.2 dB | schematic | N, met |
-| ota_gain_swing (own row) | ≥ 60 dB | least 74.1 dB (ss, 70 °C) | 14.1 dB | schematic | N, met |
-| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.8 dB (ss, 70 °C) | 8.8 dB | schematic | N, met |
+| sndr_40msps (stretch) | ≥ 40 dB | 32.91 dB at tt | -7.09 dB | mixed | Q, unmet, gates nothing, in signoff/pending |
+| clockgen nonoverlap (clockgen's own configuration) | ≥ 0.5 ns | tt 1.215 / 1.223 / 1.226; ss 1.724 / 1.719 / 1.713; ff 0.889 / 0.891 / 0.897 ns | 0.389 ns (ff, 0 °C) | extracted | Q, met |
+| clockgen early_lead (own row) | ≥ 0.3 ns | tt 0.512 / 0.518 / 0.526; ss 0.858 / 0.862 / 0.865; ff 0.320 / 0.326 / 0.335 ns | 0.020 ns (ff, 0 °C) | extracted | Q, met |
+| clockgen strobe_lead (own row, SO and SE) | > 0 ns | tt 0.181 / 0.176 / 0.169; ss 0.370 / 0.362 / 0.349; ff 0.090 / 0.086 / 0.082 ns | 0.082 ns (ff, 70 °C) | extracted | Q, met |
+| clockgen flash_strobe_lead (own row) | > 0 ns | tt 0.245 / 0.243 / 0.240; ss 0.469 / 0.464 / 0.456; ff 0.136 / 0.134 / 0.133 ns | 0.133 ns (ff, 70 °C) | extracted | Q, met |
+| bias ready (bias's own configuration) | ≤ 400 ns | tt 257 / 267 / 285; ss 279 / 289 / 306; ff 241 / 251 / 271 ns | 94 ns (ss, 70 °C) | extracted | Q, met |
+| ladder tap_error (ladder's own configuration) | ≤ 2 mV | tt 0.43 / 0.53 / 0.70; ss 0.97 / 1.14 / 1.46; ff 0.39 / 0.47 / 0.63 mV | 0.54 mV (ss, 70 °C) | extracted | Q, met |
+| fa_dummy input_capacitance (fa_dummy's own configuration) | 258 to 315 fF | 265.9 fF at tt | 7.9 fF (low side) | extracted | Q, met |
+| input_switch_ron (own row) | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | 7.4 Ω | schematic | Q, met |
+| ota_gain (own row) | ≥ 66 dB | least 80.4 dB (ss, 70 °C), table below | 14.4 dB | schematic | Q, met |
+| ota_gain_typical (own row, ota_gain's typical point alone) | ≥ 66 dB | 87.2 dB at tt, 27 °C | 21.2 dB | schematic | Q, met |
+| ota_gain_swing (own row) | ≥ 60 dB | least 74.1 dB (ss, 70 °C) | 14.1 dB | schematic | Q, met |
+| ota_gain_small (own row, stage 3–6 OTA) | ≥ 46 dB | least 54.8 dB (ss, 70 °C) | 8.8 dB | schematic | Q, met |
 
 The pm bench opens 28 loops at each point: every stage's differential and common-mode loop and
 every booster's differential and common-mode loop. Its least margin is S2's booster_n
@@ -106,13 +106,14 @@ Budgets); run L is `make mismatch` on commit a3ed97e, with the same figures as r
 `make mismatch` on commit 3690708, run N's design (47.84 and 47.39 dB, SIGNOFF PASS, 22 minutes of
 wall time and 43 core-minutes). The 13-in-64 record moves by up to
 1.5 dB when its sample instants move by 0.1 ns (the plan), so the SNDR figures move by a few
-tenths of a dB with any change that shifts the start of a run. doc/plots/sndr_spectrum_tt.png is
-the spectrum of run N's sndr_tt record (48.77 dB), the run that `make sndr` makes.
+tenths of a dB with any change that shifts the start of a run, and the solver alone moves a
+record by up to 0.7 dB (design notes). doc/plots/sndr_spectrum_tt.png is the spectrum of run Q's
+sndr_tt record (48.43 dB), the run that `make sndr` makes.
 
-Every locked row, goal and part of the specification is met or built in run N, and every
+Every locked row, goal and part of the specification is met or built in run Q, and every
 configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still lists what is short of
-its aim: the stretch row sndr_40msps, which gates nothing, the CPU of the whole-converter runs and
-of the planted model fault against the plan's ceilings, the routed logic's share of the
+its aim: the stretch row sndr_40msps, which gates nothing, the CPU of the sndr, residue and pm runs
+and of the planted model fault against the plan's ceilings, the routed logic's share of the
 power-down current against the 0.8 µA that design review row 15 budgets for it, and the row
 sndr_woken_mismatch, which runs by hand outside CI.
 
@@ -129,14 +130,14 @@ mismatch, and adds one fixed draw of capacitor mismatch (the kit's cap_cmim matc
 unit), comparator offset and the noise estimate for ENOB, DNL and INL. Its noise is an estimate:
 kT/C of the sampling capacitors plus each stage kind's output noise from .noise, 565 µV rms at the
 input at tt. The record moves between about 48.4 and 50.6 dB when the sampling instant (0.874 ns
-after the middle of the CLK fall) moves by ±25 ps, so the 0.83 dB of agreement rests on that
+after the middle of the CLK fall) moves by ±25 ps, so the 1.16 dB of agreement rests on that
 measured instant. Its parameters hold at tt only (design notes), where every model row is set.
 The planted fault fa_cf_unit_left_out (one Cf unit left out of mdac_fa's P side) takes model_dnl
-from 0.19 to 1.00 LSB (missing codes), run N.
+from 0.19 to 1.00 LSB (missing codes), runs N and Q.
 
-| Model figure at tt, run N | Value |
+| Model figure at tt, runs N and Q | Value |
 |---|---|
-| SNDR of the sndr_tt record, no noise | 49.60 dB (transistors 48.77 dB) |
+| SNDR of the sndr_tt record, no noise | 49.60 dB (transistors 48.43 dB in run Q, 48.77 dB in run N) |
 | SINAD and ENOB at 9.84 MHz, −1 dBFS, 16,384 samples, noise estimated | 47.67 dB, 7.63 bits |
 | largest DNL and INL, sine histogram of 131,072 samples, end-point line | 0.19 LSB, 0.30 LSB |
 | sampling delay after the middle of the CLK fall | 0.874 ns |
@@ -154,7 +155,7 @@ on PD's path into the synchroniser, and the data paths have 15.62 ns. At 25 ns (
 slow corner keeps 3.12 ns. The pd bench simulates the routed netlist with its clock tree, port
 buffers and fill as kit cells (`make netlist`). The planted fault even_sums_on_rising_edge
 (even stages' partial sums on the rising edge of CLKD) gives 546 failures in the logic's bench,
-run N.
+runs N and Q.
 
 ### Drawn blocks
 
@@ -212,7 +213,7 @@ mismatch (sigma) for one 50 fF unit.
 | the five | 87,351 µm² | | |
 
 DRC is the kit's KLayout deck and LVS is Magic and netgen, both run by signoff, in each block's
-own configuration and in signoff/mdac_ug.toml (run N). The planted
+own configuration and in signoff/mdac_ug.toml (runs N and Q). The planted
 layout fault tests/faults/c2_unit_on_c1_plate.patch puts one C2 unit's bottom plate on C1a's net,
 and LVS of signoff/mdac_ug.toml catches it.
 
@@ -247,56 +248,54 @@ reaches the edge of triode at the end of the swing, which the gain at swing alre
 | Drawn blocks | 87,351 µm² for the five, table under Drawn blocks, run N; about 0.26 mm² estimated for the whole macro (datasheet) |
 | Power by block | datasheet, from the hand-run bench power_split at tt on commit fc46fcd (logic 50.5 µW as routed kit cells, not part of the power row's d_cosim logic) |
 
-CPU of each run in runs K and I. Every ngspice run is one thread, at most eight ran at once on
+CPU of each run in runs Q and I. Every ngspice run is one thread, at most eight ran at once on
 the eight cores, so a run's wall time (from its run.log's creation to its run folder's last file)
-stands for its CPU. During ten minutes of run K one more ngspice run of ours (the wake run for the
-datasheet's plot) shared the cores, which lengthens the wall time of the runs then in progress
-a little. The model bench prints its own children's CPU (bench_cpu_s). The benches that run I had
-took 1.2 to 1.9 times as long in run K, most of it the machine: every circuit they hold but the
-boosters and the bias cell's two sink masters is unchanged, and the residue bench of mdac_ug.toml
-took 1.4 times and that of cocado.toml 1.7 to 1.8 times as long on the same circuit.
+stands for its CPU. The model bench prints its own children's CPU (bench_cpu_s). Eight of our
+ngspice runs at once take about 1.34 times the CPU of one alone on this machine (eight copies of
+an 8-clock cut of the residue bench at tt: 137 to 150 s each, against 106 s for one), and in runs
+K to P the benches that run I had took 1.2 to 1.9 times run I's time on the same circuits.
 
-| Bench | Runs in CI | CPU a run, run K | CPU a run, run I | Ceiling of the plan |
+| Bench | Runs in CI | CPU a run, run Q | CPU a run, run I | Ceiling of the plan |
 |---|---|---|---|---|
-| sndr (74.5 clocks) | 3 | 22.9 to 23.0 min | 14.3 to 14.9 min | 12 min |
-| sndr40 | 1 | 20.6 min | 13.8 min | 12 min |
-| wake (55 clocks) | 3 | 13.1 to 13.6 min | 8.8 to 9.1 min | 10 min |
-| sndr_wake (107 clocks, every device with a mismatch draw), in run K only; now `make mismatch` | 2 | 25.3 to 25.8 min | | none; a whole-converter run, as sndr |
-| residue (18 clocks), cocado.toml | 9 | 6.4 to 7.3 min | 3.7 to 4.0 min | 4 min |
-| residue, mdac_ug.toml | 3 | 5.2 to 5.5 min | 3.7 to 3.8 min | 4 min |
-| pm | 9 | 1.5 to 2.1 min | 0.9 to 1.1 min | 2 min |
-| pd (routed logic as kit cells) | 1 | 3.0 min | 2.4 min | 8 min |
-| model (its four block runs and the model) | 1 | 5.6 min | 3.9 min | |
-| offset | 30 | 10 to 16 s | 6 to 13 s | 20 s |
+| sndr (74.5 clocks) | 3 | 12.8 to 13.5 min | 14.3 to 14.9 min | 12 min |
+| sndr40 | 1 | 10.3 min | 13.8 min | 12 min |
+| wake (50.2 clocks; 55.2 in run I) | 3 | 7.0 to 7.5 min | 8.8 to 9.1 min | 10 min |
+| sndr_wake (107 clocks, every device with a mismatch draw), `make mismatch` | 2 in run K, none now | 25.3 to 25.8 min in run K | | none; a whole-converter run, as sndr |
+| residue (18 clocks), cocado.toml | 9 | 4.0 to 4.7 min | 3.7 to 4.0 min | 4 min |
+| residue, mdac_ug.toml | 3 | 3.3 to 3.5 min | 3.7 to 3.8 min | 4 min |
+| pm | 9 | 1.4 to 2.1 min | 0.9 to 1.1 min | 2 min |
+| pd (routed logic as kit cells) | 1 | 2.9 min | 2.4 min | 8 min |
+| model (its four block runs and the model) | 1 | 4.5 min | 3.9 min | |
+| offset | 30 | 9 to 16 s | 6 to 13 s | 20 s |
 | booster_start | 30 | 1 to 2 s | | |
-| ota_ac, switch | 10, 1 | 5 to 8 s | 2 to 4 s | |
-| clockgen short deck (clockgen.toml) | 9 | 13 to 16 s | 6 to 12 s | |
-| bias deck (bias.toml) | 9 | 8 to 10 s | 2 to 6 s | |
-| ladder deck (ladder.toml) | 9 | 3 to 4 s | 1 to 3 s | |
+| ota_ac, switch | 10, 1 | 4 to 7 s | 2 to 4 s | |
+| clockgen short deck (clockgen.toml) | 9 | 11 to 23 s | 6 to 12 s | |
+| bias deck (bias.toml) | 9 | 6 to 12 s | 2 to 6 s | |
+| ladder deck (ladder.toml) | 9 | 2 to 5 s | 1 to 3 s | |
 | fa_dummy deck (fa_dummy.toml) | 1 | under 1 s | under 1 s | |
-| DRC, LVS and extraction of the five blocks | 5 configurations | 13 to 32 s of DRC and 1 to 4 s of LVS a configuration | 6 to 11 s and 1 to 3 s | |
-| the stock flow (`make flow`, 8 cores) | 1 | 92 s of CPU by the flow's logs | 48 s | |
-| planted fault booster_n_swapped_inputs (ota_ac at tt, 27 °C, row ota_gain_typical) | 1 | 15 s | a few seconds | 3 min |
-| planted fault even_sums_on_rising_edge (logic bench) | 1 | 2 s | under 1 s | 3 min |
-| planted fault fa_cf_unit_left_out (model bench, row model_dnl) | 1 | 5.1 min | 4.0 min | 3 min |
-| planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 12 s of wall time | 8 s | 3 min |
-| the whole CI pass (`times`) | | 303.9 core-minutes, 64.0 minutes of wall time | 161.3 core-minutes, 34.6 minutes | 200 core-minutes |
+| DRC and LVS of the five blocks | 5 configurations | 10 to 17 s of DRC and 1 to 4 s of LVS a configuration | 6 to 11 s and 1 to 3 s | |
+| the stock flow (`make flow`, 8 cores) | 1 | 70 s of CPU by the flow's logs | 48 s | |
+| planted fault booster_n_swapped_inputs (ota_ac at tt, 27 °C, row ota_gain_typical) | 1 | 12 s | a few seconds | 3 min |
+| planted fault even_sums_on_rising_edge (logic bench) | 1 | 1 s | under 1 s | 3 min |
+| planted fault fa_cf_unit_left_out (model bench, row model_dnl) | 1 | 4.0 min | 4.0 min | 3 min |
+| planted fault c2_unit_on_c1_plate (make layout, LVS) | 1 | 3 s of wall time | 8 s | 3 min |
+| the whole CI pass (`times`) | | 165.8 core-minutes, 34.3 minutes of wall time | 161.3 core-minutes, 34.6 minutes | 200 core-minutes |
 
-The whole-converter runs are over the plan's ceiling of 12 minutes, and signoff/pending says so.
-Four attempts at the sndr runs' CPU are recorded in doc/design_notes.md (trtol = 15, trtol = 10
-and the trapezoidal rule, each of which stopped an ss run with "timestep too small", and a 5 ns
-step ceiling in place of the 1 ns one, which saved nothing), so they stay at trtol = 7 with a
-1 ns ceiling. The two sndr_wake draws of the row sndr_woken_mismatch added 51 core-minutes to
-run K. Scaled by the sndr and wake runs' ratio between the two runs (about 1.5) they come to
-about 34, which would take run I's 161.3 to about 196, and the landing machines have taken 1.04
-to 1.19 times run I's wall time, so the pass would cross its gate of 200. signoff needs two
-samples or more for a mismatch row, so the row keeps its two draws in signoff/mismatch.toml, run
-by hand (`make mismatch`), and signoff/pending says so. Without it the pass comes to about 162
-core-minutes at run I's speed. On this machine the pass took 303.9 core-minutes in run K, 257.2
-in run M, 248.4 (48.6 minutes of wall time) in run N and 243.8 in run P, and `bash .ci/run`
-failed on its CPU gate alone each time. The planted model fault reruns the whole model
-bench, so it takes the bench's time, over the plan's 3-minute ceiling for a fault. `bash .ci/run`
-prints its wall time and the CPU of every run it made, and fails above 200 core-minutes.
+The residue, sndr, sndr40 and wake benches integrate with the trapezoidal rule, which takes a
+quarter (residue) to a third (whole converter) fewer iterations than gear at the same tolerances
+(design notes, section on transient step control). Before that change the pass took 243.8
+core-minutes on this machine (run P) and `bash .ci/run` failed on its CPU gate alone, as it did
+in runs K, M and N (303.9, 257.2 and 248.4). The sndr and sndr40 runs are still over the plan's
+ceiling of 12 minutes a whole-converter run in run Q, and signoff/pending says so. Earlier
+attempts at their CPU are recorded in doc/design_notes.md (trtol = 15 and trtol = 10, each of
+which stopped an ss run with "timestep too small", and a 5 ns step ceiling in place of the 1 ns
+one, which saved nothing), so they stay at trtol = 7 with a 1 ns ceiling. The two sndr_wake draws
+of the row sndr_woken_mismatch added 51 core-minutes to run K, and signoff needs two samples or
+more for a mismatch row, so the row keeps its two draws in signoff/mismatch.toml, run by hand
+(`make mismatch`, still with gear, as in run O), and signoff/pending says so. The planted model
+fault reruns the whole model bench, so it takes the bench's time, over the plan's 3-minute
+ceiling for a fault. `bash .ci/run` prints its wall time and the CPU of every run it made, and
+fails above 200 core-minutes.
 
 ## Running it
 
@@ -328,9 +327,9 @@ installs the apt packages make, rsync and patch and the Python packages, then ru
 the unit tests (201 in about 28 s), the logic's flow, and `signoff run` whole on each
 configuration (clockgen, bias, ladder, fa_dummy, mdac_ug and cocado). Each configuration prints
 its checks and ends with its verdict, and the run ends with signoff/pending, the wall time and
-the CPU of every run. Run N took 48.6 minutes and 248.4 core-minutes: every configuration ended
-SIGNOFF PASS, and the pass failed on its CPU gate (table under Budgets). It must be run as root
-(apt-get). On two cores at run I's speed we expect about 100 minutes, which has not been tried.
+the CPU of every run. Run Q took 34.3 minutes and 165.8 core-minutes: every configuration ended
+SIGNOFF PASS, and the pass passed its CPU gate (table under Budgets). It must be run as root
+(apt-get). On two cores we expect about 85 minutes, which has not been tried.
 
 ### Other targets
 

@@ -78,8 +78,10 @@ taken at CLK fall n. CLKD is CLK gated by PD inside the clock generator and is n
 Every figure below comes from ngspice on transistors unless the From column says otherwise.
 The residue bench holds only drawn blocks (S1 and S2 with the clock generator, bias, ladder and
 S6 dummy), so its figures are extracted throughout.
-Run N is `bash .ci/run` on a clean clone of commit 3690708, which runs `signoff run` on every
-configuration and ended SIGNOFF PASS for each. Run K is the same pass on commit c671142, with
+Run Q is `bash .ci/run` on a clean clone of commit 1693d57, which runs `signoff run` on every
+configuration and ended SIGNOFF PASS for each. Run N is the same pass on commit 3690708, whose
+benches integrated with gear instead of the trapezoidal rule. It gave the figures that run Q gave
+again in every row but residue, sndr, sndr_tt, power and sndr_40msps. Run K is the same pass on commit c671142, with
 stage 1's earlier drawing and the row sndr_woken_mismatch still in it, and runs L and O are
 `make mismatch` on commits a3ed97e and 3690708.
 In the From column, *mixed* means a whole-converter run in which the five drawn blocks (S1 and
@@ -89,26 +91,26 @@ that order.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.129 / 0.136 / 0.155 %, ss 0.153 / 0.153 / 0.171 %, ff 0.157 / 0.167 / 0.194 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | N |
-| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 60.18° | ss, 0 °C (all nine points run) | mixed | N |
-| sndr_tt | ≥ 45 dB | 48.77 dB | tt | mixed | N |
-| sndr | ≥ 43 dB | 48.77 / 46.92 / 47.85 dB | tt / ss / ff | mixed | N |
-| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | N |
-| pd_current | ≤ 2 µA | 1.54 µA (routed logic) | ff, 70 °C | mixed | N |
-| power | ≤ 5 mW | 2.05 mW | tt | mixed | N |
-| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | N |
-| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | N |
-| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | N |
-| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | N |
-| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | N |
-| flow_violations | 0 | 0 | | routed logic (OpenROAD) | N |
-| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.60 dB, 0.83 dB from sndr_tt | tt | model | N |
-| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | N |
-| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | N |
-| model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | N |
+| residue (stage-1 residue error) | ≤ 0.25 % | tt 0.130 / 0.137 / 0.157 %, ss 0.156 / 0.156 / 0.177 %, ff 0.159 / 0.169 / 0.195 % | tt, ss, ff at 0 / 27 / 70 °C | extracted | Q |
+| ota_pm (least phase margin of 28 loops) | ≥ 55° | least 60.18° | ss, 0 °C (all nine points run) | mixed | Q |
+| sndr_tt | ≥ 45 dB | 48.43 dB | tt | mixed | Q |
+| sndr | ≥ 43 dB | 48.43 / 46.74 / 49.19 dB | tt / ss / ff | mixed | Q |
+| wakeup (ready clocks) | ≤ 40 | 32 / 32 / 32 | tt / ss / ff | mixed | Q |
+| pd_current | ≤ 2 µA | 1.54 µA (routed logic) | ff, 70 °C | mixed | Q |
+| power | ≤ 5 mW | 2.05 mW | tt | mixed | Q |
+| comparator_offset (sigma of 30 samples) | ≤ 6 mV | 3.84 mV | tt | schematic | Q |
+| comparator_offset_worst | ≤ 31 mV | 7.6 mV | tt | schematic | Q |
+| logic_failures, logic_reset_unknowns | 0, 0 | 0, 0 | | RTL (Icarus) | Q |
+| flow_setup_slack | ≥ 0 ns | 4.61 ns | slow Liberty, 5 % derate | routed logic (OpenROAD) | Q |
+| flow_hold_slack | ≥ 0 ns | 0.126 ns | fast Liberty, 5 % derate | routed logic (OpenROAD) | Q |
+| flow_violations | 0 | 0 | | routed logic (OpenROAD) | Q |
+| model_sndr, agreement with sndr_tt | within 1.5 dB | 49.60 dB, 1.16 dB from sndr_tt | tt | model | Q |
+| model_enob (stretch) | ≥ 7.3 bits | 7.63 bits | tt | model, noise estimated | Q |
+| model_dnl (own row) | ≤ 0.5 LSB | 0.19 LSB | tt | model, noise estimated | Q |
+| model_inl (own row) | ≤ 1 LSB | 0.30 LSB | tt | model, noise estimated | Q |
 | SNDR with mismatch, woken by PD (own row sndr_woken_mismatch, by hand) | ≥ 45 dB | 47.84 / 47.39 dB, two fixed-seed draws of every device | tt | mixed | O |
-| booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | N |
-| sndr_40msps (stretch) | ≥ 40 dB | 33.36 dB, not met | tt | mixed | N |
+| booster recovery, 30 mismatch samples (own rows) | ≥ 0.5 V (booster_n), ≥ 0.66 V (booster_p) of cascode gate drive | 1.114 V, 1.122 V least | tt | bias extracted, boosters schematic | Q |
+| sndr_40msps (stretch) | ≥ 40 dB | 32.91 dB, not met | tt | mixed | Q |
 
 The power row counts VDDA, VDDD and the reference pins over 64 clocks of the SNDR record. The
 logic runs in ngspice's d_cosim there and draws nothing from VDDD, so that row holds no logic
@@ -119,15 +121,15 @@ configuration.
 
 | Row | Limit | Figure (tt / ss / ff, worst temperature) | From | Run |
 |---|---|---|---|---|
-| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | N |
-| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | N |
-| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | N |
-| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | N |
-| bias ready after PD falls | ≤ 400 ns | 285 / 306 / 271 ns | extracted | N |
-| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | N |
-| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | N |
-| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | N |
-| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 80.4 dB (ss, 70 °C) | schematic | N |
+| clockgen non-overlap | ≥ 0.5 ns | 1.215 / 1.713 / 0.889 ns | extracted | Q |
+| clockgen early lead | ≥ 0.3 ns | 0.512 / 0.858 / 0.320 ns | extracted | Q |
+| clockgen strobe lead | > 0 ns | 0.169 / 0.349 / 0.082 ns | extracted | Q |
+| clockgen flash strobe lead | > 0 ns | 0.240 / 0.456 / 0.133 ns | extracted | Q |
+| bias ready after PD falls | ≤ 400 ns | 285 / 306 / 271 ns | extracted | Q |
+| ladder tap error | ≤ 2 mV | 0.70 / 1.46 / 0.63 mV | extracted | Q |
+| fa_dummy input capacitance | 258 to 315 fF | 265.9 fF at tt | extracted | Q |
+| input switch on-resistance | ≤ 500 Ω | 492.6 Ω at ss, 0 °C | schematic | Q |
+| OTA DC gain, stage 1 and 2 | ≥ 66 dB | least 80.4 dB (ss, 70 °C) | schematic | Q |
 
 ## Behavioural model
 
@@ -139,7 +141,7 @@ gain, reference step, offset and settling time constant, the comparator threshol
 sampling instant, which falls 0.874 ns after the middle of the CLK fall, input network
 included. It then converts the sndr_tt record's 64 samples from the same stimulus file
 (benches/sndr_stimulus.inc), without noise or random mismatch, and gives 49.60 dB against the
-transistors' 48.77 dB. A shift of 25 ps in the sampling instant moves this record between
+transistors' 48.43 dB (run Q). A shift of 25 ps in the sampling instant moves this record between
 about 48.4 and 50.6 dB, so the agreement depends on that measured instant.
 
 For ENOB, DNL and INL it adds one fixed draw of capacitor mismatch (the kit's cap_cmim
@@ -258,8 +260,8 @@ to 34 % low.
 
 ## Curves
 
-The transistor spectrum of the sndr_tt record (48.77 dB SNDR, 58.40 dB SFDR) is below, from
-run N's sndr run at tt, the run that `make sndr` makes.
+The transistor spectrum of the sndr_tt record (48.43 dB SNDR, 57.48 dB SFDR) is below, from
+run Q's sndr run at tt, the run that `make sndr` makes.
 
 ![Spectrum of the 64-code record at tt](plots/sndr_spectrum_tt.png)
 
@@ -281,4 +283,5 @@ ngspice's devices make no noise in a transient run, so every transistor SNDR abo
 noiseless. The model adds noise from .noise runs of the blocks for its ENOB and long spectra,
 and that noise is an estimate. The area of S3 to S6, the flash, the routed logic and the
 top-level routing is an estimate too, as described under Area. The whole-converter runs use
-reltol = 1e-3, which puts about 0.01 dB of solver error on SNDR.
+reltol = 1e-3 and the trapezoidal rule. Against runs at reltol = 1e-4 this moved one to three
+codes of the 64-code record by one LSB, which is up to about 0.7 dB of solver error on SNDR.

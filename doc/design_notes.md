@@ -393,6 +393,19 @@ reltol = 1e-4, and the model's DNL rose from 0.19 to 0.24 LSB. The wake bench al
 clocks, which holds the 45 clocks after PD that its script reads (46 with one spare), in place
 of 51.
 
+## CI pass over its CPU gate
+
+With every bench on gear the CI pass took 243.8 to 257.2 core-minutes on an 8-core machine and
+222.4 on a landing machine, against its gate of 200, although run I had taken 161.3. Eight of
+our ngspice runs at once take about 1.34 times the CPU of one alone (eight copies of an 8-clock
+cut of the residue bench at tt took 137 to 150 s each, against 106 s alone), and the slowdown
+varies from machine to machine. Options that kept the same steps saved nothing on that cut
+(itl4 = 25 and bypass: the same 21,868 iterations; abstol = 1e-10: 4 % fewer). Since itl4
+changed nothing, the 28 % of time points rejected there were rejected by the truncation error. chgtol = 1e-13
+took 40 % fewer iterations but stopped a whole sndr run at tt at 2.08 µs with "timestep too
+small", and moved the tt residue figure down by 0.006 %, so it is not used. The trapezoidal rule
+(previous section) took the pass to 165.8 core-minutes in run Q.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at three crossings that the specification's
