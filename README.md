@@ -44,7 +44,8 @@ gave every figure of run N in 2,892 s; both failed on the CPU gate alone, at 248
 core-minutes. Run Q gave run N's figures again in every row but residue, sndr, sndr_tt,
 power and sndr_40msps. Run K, the same pass on a
 clean clone of commit c671142 with the row sndr_woken_mismatch still in it, ended SIGNOFF PASS
-for all six in 3,839 s and 303.9 core-minutes, and failed on the CPU gate alone. Run I, the same
+for all six in 3,839 s and 303.9 core-minutes, and run M, on commit 5bc87b2 without that row,
+in 3,227 s and 257.2 core-minutes; both failed on the CPU gate alone. Run I, the same
 pass on a clean clone of commit 32ee8dc before the boosters' current budget changed, ended
 SIGNOFF PASS in 2,078 s and 161.3 core-minutes. The
 figures of a row with several corners or temperatures are listed in that order, and the margin
@@ -250,10 +251,9 @@ reaches the edge of triode at the end of the swing, which the gain at swing alre
 
 CPU of each run in runs Q and I. Every ngspice run is one thread, at most eight ran at once on
 the eight cores, so a run's wall time (from its run.log's creation to its run folder's last file)
-stands for its CPU. The model bench prints its own children's CPU (bench_cpu_s). Eight of our
-ngspice runs at once take about 1.34 times the CPU of one alone on this machine (eight copies of
-an 8-clock cut of the residue bench at tt: 137 to 150 s each, against 106 s for one), and in runs
-K to P the benches that run I had took 1.2 to 1.9 times run I's time on the same circuits.
+stands for its CPU, though eight runs at once take about 1.34 times the CPU of one alone
+(design notes, section on the CI pass over its CPU gate). The model bench prints its own
+children's CPU (bench_cpu_s).
 
 | Bench | Runs in CI | CPU a run, run Q | CPU a run, run I | Ceiling of the plan |
 |---|---|---|---|---|
@@ -285,7 +285,7 @@ The residue, sndr, sndr40 and wake benches integrate with the trapezoidal rule, 
 quarter (residue) to a third (whole converter) fewer iterations than gear at the same tolerances
 (design notes, section on transient step control). Before that change the pass took 243.8
 core-minutes on this machine (run P) and `bash .ci/run` failed on its CPU gate alone, as it did
-in runs K, M and N (303.9, 257.2 and 248.4). The sndr and sndr40 runs are still over the plan's
+in runs K, M and N (303.9, 257.2 and 248.4). The sndr runs are still over the plan's
 ceiling of 12 minutes a whole-converter run in run Q, and signoff/pending says so. Earlier
 attempts at their CPU are recorded in doc/design_notes.md (trtol = 15 and trtol = 10, each of
 which stopped an ss run with "timestep too small", and a 5 ns step ceiling in place of the 1 ns

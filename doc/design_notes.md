@@ -401,9 +401,9 @@ our ngspice runs at once take about 1.34 times the CPU of one alone (eight copie
 cut of the residue bench at tt took 137 to 150 s each, against 106 s alone), and the slowdown
 varies from machine to machine. Options that kept the same steps saved nothing on that cut
 (itl4 = 25 and bypass: the same 21,868 iterations; abstol = 1e-10: 4 % fewer). Since itl4
-changed nothing, the 28 % of time points rejected there were rejected by the truncation error. chgtol = 1e-13
-took 40 % fewer iterations but stopped a whole sndr run at tt at 2.08 µs with "timestep too
-small", and moved the tt residue figure down by 0.006 %, so it is not used. The trapezoidal rule
+changed nothing, the 28 % of time points rejected there were rejected by the truncation error.
+chgtol = 1e-13 took 40 % fewer iterations but stopped a whole sndr run at tt at 2.08 µs with
+"timestep too small", and moved the tt residue figure down by 0.006 %, so it is not used. The trapezoidal rule
 (previous section) took the pass to 165.8 core-minutes in run Q.
 
 ## Crossed corners
